@@ -15,15 +15,10 @@ VREFPS vrefps 0 {vrefp}
 RREFP vrefps vrefp 50
 VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
-VVCMIS vcmis 0 0.3
-RVCMI vcmis vcmi 200
-XCVCMI vcmi vss cap_cmim w=80u l=80u
-
-* BIAS LINES
-IBN vdd vbn 10u
-XMBN vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-IBP vbp vss 10u
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+.include bench/bias_lines.inc
+* int2's OTA2 tail (four PMOS units) and its CMREF unit are the consumers outside int1.
+XLBP vbp vss cparasitic c=110f
+XLBN vbn vss cparasitic c=15f
 
 * INPUT AT ZERO
 VINP inps 0 {vcm}
