@@ -49,8 +49,13 @@ foreach {corner library} [list slow sg13g2_stdcell_slow_1p08V_125C.lib fast sg13
         puts stderr "timing report at $corner printed no slack: $log"
         exit 1
     }
+    if {![regexp -line {^therm_to_sel = (\S+)$} $log -> path]} {
+        puts stderr "timing report at $corner printed no therm to sel delay: $log"
+        exit 1
+    }
     puts "setup_${corner}_ns = $setup"
     puts "hold_${corner}_ns = $hold"
     puts "slack_${corner}_ns = [expr {min($setup, $hold)}]"
+    puts "therm_to_sel_${corner}_ns = $path"
 }
 puts "drc_violations = $violations"

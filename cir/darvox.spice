@@ -26,14 +26,15 @@ xw14 Q2 VSS cparasitic c=10f
 xw15 CLKO VSS cparasitic c=20f
 
 * LOGIC
-* The bridges stand for the logic's own input and output stages, whose delays are set here
-* to those of kit standard cells at the slow corner, so the strobe-to-SEL budget is not flattered.
+* From a quantiser code to SEL at VDD/2 the bridges and the logic take 1.12 ns (0.3 ns in,
+* 0.72 ns in the logic, half of the 0.2 ns output edge), the routed path from therm to sel at
+* the slow library corner with its 5% derate, so the DAC's settling is not flattered.
 alogin [CLKO PD Q2 Q1 Q0] [dclk dpd dq2 dq1 dq0] logic_in
 alogic [dclk dpd dq2 dq1 dq0] [dsel2 dsel1 dsel0 drsti ddout1 ddout0 dready] darvox_logic
 alogout [dsel2 dsel1 dsel0 drsti ddout1 ddout0 dready] [SEL2 SEL1 SEL0 RSTI DOUT1 DOUT0 READY] logic_out
 
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.3n fall_delay=0.3n
-.model darvox_logic d_cosim simulation="ivlng" delay=0.6n
+.model darvox_logic d_cosim simulation="ivlng" delay=0.72n
 + sim_args=["$ROOT/build/rtl/darvox_logic.vvp"]
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 + t_rise=0.2n t_fall=0.2n

@@ -7,9 +7,12 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # QUANTISER TO DAC SELECT
-# The thermometer code arrives about 1.5 ns after the strobe, which falls 4 ns before mid-period,
-# and SEL must reach int1's gates 0.5 ns before PH2 rises at mid-period.
-set therm_arrival [expr {$period / 2 - 4.0 + 1.5}]
+# At slow the strobe follows the PH1E pin edge, 4 ns before mid-period, by 1.24 ns and the
+# latches decide 0.74 ns later (strobe and quant testbenches), so the code arrives 2.0 ns after
+# that edge. SEL must reach int1's gates 0.5 ns before PH2 rises at mid-period.
+set strobe_delay 1.24
+set latch_delay 0.74
+set therm_arrival [expr {$period / 2 - 4.0 + $strobe_delay + $latch_delay}]
 set sel_required [expr {$period / 2 - 0.5}]
 set_input_delay $therm_arrival -clock clk [get_ports {therm[*]}]
 set_output_delay [expr {$period - $sel_required}] -clock clk [get_ports {sel[*]}]

@@ -14,3 +14,9 @@ set_propagated_clock [all_clocks]
 # OpenSTA works in seconds here
 puts "setup_slack = [expr {1e9 * [sta::worst_slack_cmd max]}]"
 puts "hold_slack = [expr {1e9 * [sta::worst_slack_cmd min]}]"
+
+# QUANTISER CODE TO DAC SELECT
+# The co-simulation of the loop takes its logic delay from this path at slow.
+set ends [find_timing_paths -from [get_ports {therm[*]}] -to [get_ports {sel[*]}] -path_delay max]
+set points [get_property [lindex $ends 0] points]
+puts "therm_to_sel = [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]"
