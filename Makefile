@@ -3,10 +3,12 @@ CORNER ?= tt
 
 RTL := rtl/darvox_logic.sv
 VVP := build/rtl/darvox_logic.vvp
+MODEL := build/model/obj/model_record
+MODEL_SOURCES := model/model_record.sv model/darvox_model.sv $(RTL)
 
-.PHONY: all rtl run signoff test clean
+.PHONY: all rtl model weights run signoff test clean
 
-all: rtl
+all: rtl model
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -14,6 +16,17 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# LOOP MODEL
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -j 2 --top-module model_record -Mdir build/model/obj \
+		-o model_record $(MODEL_SOURCES)
+
+weights: model
+	tclsh tcl/weights.tcl
 
 # WHOLE MODULATOR AT ONE CORNER
 run: rtl
