@@ -22,10 +22,10 @@ leaves, and it is referred to the input through the network's own gain (0.998).
   an AC analysis, which swamped the band (1.6e-9 V^2), while the sampled loop sees it as a
   charge of about 1e-15 V^2 a clock.
 - kT/C is 4kT/(Cs OSR), as the architecture's budget has it. The PH2 switches are in the
-  noise run as well, so their share (about 45% of the thermal figure) is counted twice, which
-  makes the white figure conservative.
-- The rppd resistors make noise in .noise: the two zero resistors carry about 2% each of the
-  thermal figure.
+  noise run as well, where the top-plate switches are among the largest contributors, so
+  their share is counted twice, which makes the white figure conservative.
+- The rppd resistors make noise in .noise: the two zero resistors appear among the
+  contributors of the thermal run, with a share of a few percent.
 
 ## Results
 
