@@ -1,53 +1,9 @@
 Darvox whole macro, DC input, from power-down to 128 clocks after READY
 
-.param dc_fs=0
-.param period=162.76n
-* PD falls in PH2 while CLK is low. A release that coincides with a CLK edge lost SEL events
-* in the Icarus co-simulation, while the logic itself handles any release time.
-.param tpd={10n + 2*period + 100n}
-.param tstop={tpd + 162*period}
-
-* SUPPLY AND REFERENCES
-* VDD ramps with PD high, as the datasheet requires, so pd resets the logic on its rising edge.
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vvrefp refp_src 0 {vrefp}
-vvrefn refn_src 0 {vrefn}
-vvcm vcm_src 0 {vcm}
-rrefp refp_src refp 50
-rrefn refn_src refn 50
-rvcm vcm_src vcm 50
-
-* INPUT
-vinp inp_src 0 {vcm + 0.3*dc_fs}
-vinn inn_src 0 {vcm - 0.3*dc_fs}
-rinp inp_src inp 200
-rinn inn_src inn 200
-
-* CLOCK AND PHASES
-vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n {period/2 - 4.2n} {period})
-vph1 ph1_src 0 pulse(0 {vdd} 10n 0.2n 0.2n {period/2 - 3.2n} {period})
-vph1e ph1e_src 0 pulse(0 {vdd} 10n 0.2n 0.2n {period/2 - 4.2n} {period})
-vph2 ph2_src 0 pulse(0 {vdd} {10n + period/2} 0.2n 0.2n {period/2 - 3.2n} {period})
-vph2e ph2e_src 0 pulse(0 {vdd} {10n + period/2} 0.2n 0.2n {period/2 - 4.2n} {period})
-rclk clk_src clk 50
-rph1 ph1_src ph1 50
-rph1e ph1e_src ph1e 50
-rph2 ph2_src ph2 50
-rph2e ph2e_src ph2e 50
-vpd pd_src 0 pwl(0 0 100n {vdd} {tpd} {vdd} {tpd + 0.2n} 0)
-rpd pd_src pd 50
-
-* CONDITION READ BACK BY THE CONTROL BLOCK
-vdcfs dcfs 0 {dc_fs}
-rdcfs dcfs 0 1meg
-
-* MACRO AND ITS LOADS
-xdut vdd 0 inp inn refp refn vcm clk ph1 ph1e ph2 ph2e pd dout0 dout1 ready darvox
-cdout0 dout0 0 20f
-cdout1 dout1 0 20f
-cready ready 0 20f
-
+.include bench/macro_stimulus.inc
 .include cir/darvox.spice
+
+.param tstop={tpd + 162*period}
 
 * The whole-macro runs use reltol=1e-3, four times faster than the blocks' 1e-4. Gear and a
 * 1 ns step limit keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus
@@ -63,7 +19,6 @@ let tstop = time[length(time) - 1]
 
 * READY AND THE WINDOW
 meas tran tready when v(ready)=0.5 rise=1
-let period = 162.76e-9
 let window_start = tready + period + 60e-9
 let window_stop = window_start + 128*period
 if window_stop gt tstop
@@ -75,29 +30,95 @@ end
 let supply_power = -v(vdd)*i(vvdd) - v(refp_src)*i(vvrefp) - v(refn_src)*i(vvrefn) - v(vcm_src)*i(vvcm)
 meas tran ptotal avg supply_power from=$&window_start to=$&window_stop
 
-* STATE PEAKS
-let x1_swing = abs(v(xdut.x1p) - v(xdut.x1n))
-let x2_swing = abs(v(xdut.x2p) - v(xdut.x2n))
-meas tran x1max max x1_swing from=$&window_start to=$&window_stop
-meas tran x2max max x2_swing from=$&window_start to=$&window_stop
-
 * MEAN CODE
 * DOUT changes at the same phase of every clock and the window is 128 whole clocks,
 * so the time average of the code equals the mean of its 128 samples.
 let vdd_level = v(vdd)[length(time) - 1]
 let code = (2*v(dout1) + v(dout0))/vdd_level
 meas tran mean_code avg code from=$&window_start to=$&window_stop
+
+* OUTPUT EXCURSION
+* The continuous waveforms include the kick of every phase edge, so they give the headroom
+* that the outputs need, not the state.
+let x1_diff = v(xdut.x1p) - v(xdut.x1n)
+let x2_diff = v(xdut.x2p) - v(xdut.x2n)
+let x1_swing = abs(x1_diff)
+let x2_swing = abs(x2_diff)
+meas tran x1max max x1_swing from=$&window_start to=$&window_stop
+meas tran x2max max x2_swing from=$&window_start to=$&window_stop
+meas tran x1p_high max v(xdut.x1p) from=$&window_start to=$&window_stop
+meas tran x1n_high max v(xdut.x1n) from=$&window_start to=$&window_stop
+meas tran x1p_low min v(xdut.x1p) from=$&window_start to=$&window_stop
+meas tran x1n_low min v(xdut.x1n) from=$&window_start to=$&window_stop
+meas tran x2p_high max v(xdut.x2p) from=$&window_start to=$&window_stop
+meas tran x2n_high max v(xdut.x2n) from=$&window_start to=$&window_stop
+meas tran x2p_low min v(xdut.x2p) from=$&window_start to=$&window_stop
+meas tran x2n_low min v(xdut.x2n) from=$&window_start to=$&window_stop
+let x1_high = x1p_high*(x1p_high ge x1n_high) + x1n_high*(x1n_high gt x1p_high)
+let x1_low = x1p_low*(x1p_low le x1n_low) + x1n_low*(x1n_low lt x1p_low)
+let x2_high = x2p_high*(x2p_high ge x2n_high) + x2n_high*(x2n_high gt x2p_high)
+let x2_low = x2p_low*(x2p_low le x2n_low) + x2n_low*(x2n_low lt x2p_low)
+let x1_top = vdd_level - x1_high
+let x2_top = vdd_level - x2_high
+let x1_headroom = x1_top*(x1_top le x1_low) + x1_low*(x1_low lt x1_top)
+let x2_headroom = x2_top*(x2_top le x2_low) + x2_low*(x2_low lt x2_top)
+
+* SAMPLED STATE PEAKS
+* x1 and x2 are taken 1.7 ns before PH2E falls, when both integrators hold the charge of the
+* clock, on the 1 ns grid of the transient step.
+set window_start = $&window_start
+set window_stop = $&window_stop
+let first_clock = floor((window_start - 10e-9)/period)
+set first_clock = $&first_clock
+set tranplot = $curplot
+linearize x1_diff x2_diff
+let x1_state = 0
+let x2_state = 0
+let samples = 0
+let k = $first_clock
+while k le $first_clock + 129
+  let sample = 10e-9 + k*period + period - 5.7e-9
+  if sample ge $window_start
+    if sample le $window_stop
+      let index = floor(sample/1e-9 + 0.5)
+      let x1_sample = abs(x1_diff[index])
+      let x2_sample = abs(x2_diff[index])
+      let x1_state = x1_state*(x1_state ge x1_sample) + x1_sample*(x1_sample gt x1_state)
+      let x2_state = x2_state*(x2_state ge x2_sample) + x2_sample*(x2_sample gt x2_state)
+      let samples = samples + 1
+    end
+  end
+  let k = k + 1
+end
+set x1_state = $&x1_state
+set x2_state = $&x2_state
+set samples = $&samples
+setplot $tranplot
+let x1_state = $x1_state
+let x2_state = $x2_state
+if $samples ne 128
+  echo "loop: $samples state samples in the window, not 128"
+  quit 1
+end
+
+* FIGURES
 let mean_fs = (2*mean_code - 3)/3
 let code_error_fs = abs(mean_fs - dc_fs)
 let power_mw = 1e3*ptotal
-let ready_us = 1e6*(tready - 435.52e-9)
-let x1_peak_fs = x1max/0.6
-let x2_peak_fs = x2max/0.6
+let ready_us = 1e6*(tready - release)
+let x1_peak_fs = x1_state/0.6
+let x2_peak_fs = x2_state/0.6
+let x1_excursion_fs = x1max/0.6
+let x2_excursion_fs = x2max/0.6
 echo "mean_fs = $&mean_fs"
 echo "code_error_fs = $&code_error_fs"
 echo "power_mw = $&power_mw"
 echo "ready_us = $&ready_us"
 echo "x1_peak_fs = $&x1_peak_fs"
 echo "x2_peak_fs = $&x2_peak_fs"
+echo "x1_excursion_fs = $&x1_excursion_fs"
+echo "x2_excursion_fs = $&x2_excursion_fs"
+echo "x1_headroom_v = $&x1_headroom"
+echo "x2_headroom_v = $&x2_headroom"
 .endc
 .end
