@@ -4,7 +4,7 @@ CORNER ?= tt
 RTL := rtl/darvox_logic.sv
 VVP := build/rtl/darvox_logic.vvp
 
-.PHONY: all rtl run signoff test clean
+.PHONY: all rtl run signoff test clean crossings range
 
 all: rtl
 
@@ -18,6 +18,14 @@ $(VVP): $(RTL)
 # WHOLE MODULATOR AT ONE CORNER
 run: rtl
 	$(SIGNOFF) sim signoff/darvox.toml loop --corner $(CORNER)
+
+# CROSSINGS OF THE RANGES AND INPUT RANGE
+# Outside CI. Each runs signoff sim on crossings/darvox.toml, three runs at a time, and writes a note.
+crossings: rtl
+	tclsh crossings/run.tcl crossings
+
+range: rtl
+	tclsh crossings/run.tcl range
 
 # SIGN-OFF AND TESTS
 signoff: rtl

@@ -3,11 +3,12 @@ Darvox whole macro, DC input, from power-down to 128 clocks after READY
 .include bench/macro_stimulus.inc
 .include cir/darvox.spice
 
-.param tstop={tpd + 162*period}
+.param tstop={tpd + 158*period}
 
-* The whole-macro runs use reltol=1e-3, four times faster than the blocks' 1e-4. Gear and a
-* 1 ns step limit keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus
-* co-simulation never sees time run backwards.
+* SIMULATION
+* The whole-macro runs use reltol=1e-3, ten times the blocks' 1e-4. Gear and a 1 ns step limit
+* keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus co-simulation
+* never sees time run backwards.
 .option method=gear reltol=1e-3
 .tran 1n {tstop}
 
@@ -64,23 +65,22 @@ let x1_headroom = x1_top*(x1_top le x1_low) + x1_low*(x1_low lt x1_top)
 let x2_headroom = x2_top*(x2_top le x2_low) + x2_low*(x2_low lt x2_top)
 
 * SAMPLED STATE PEAKS
-* x1 and x2 are taken 1.7 ns before PH2E falls, when both integrators hold the charge of the
-* clock, on the 1 ns grid of the transient step.
-set window_start = $&window_start
-set window_stop = $&window_stop
-let first_clock = floor((window_start - 10e-9)/period)
-set first_clock = $&first_clock
-set tranplot = $curplot
-linearize x1_diff x2_diff
+* x1 and x2 are read where the PH2E source starts to fall, when both integrators hold the charge
+* of the clock. That instant is a breakpoint, so the value is a solved point, not an interpolation.
+let points = length(time)
 let x1_state = 0
 let x2_state = 0
 let samples = 0
-let k = $first_clock
-while k le $first_clock + 129
-  let sample = 10e-9 + k*period + period - 5.7e-9
-  if sample ge $window_start
-    if sample le $window_stop
-      let index = floor(sample/1e-9 + 0.5)
+let k = floor((window_start - 10e-9)/period)
+while k le floor((window_stop - 10e-9)/period) + 1
+  let sample = 10e-9 + k*period + period - 4e-9
+  if sample ge window_start
+    if sample le window_stop
+      let index = points - floor(mean(time ge sample - 1e-12)*points + 0.5)
+      if abs(time[index] - sample) gt 1e-12
+        echo "loop: no solved point at the state sample at $&sample s"
+        quit 1
+      end
       let x1_sample = abs(x1_diff[index])
       let x2_sample = abs(x2_diff[index])
       let x1_state = x1_state*(x1_state ge x1_sample) + x1_sample*(x1_sample gt x1_state)
@@ -90,14 +90,8 @@ while k le $first_clock + 129
   end
   let k = k + 1
 end
-set x1_state = $&x1_state
-set x2_state = $&x2_state
-set samples = $&samples
-setplot $tranplot
-let x1_state = $x1_state
-let x2_state = $x2_state
-if $samples ne 128
-  echo "loop: $samples state samples in the window, not 128"
+if samples ne 128
+  echo "loop: $&samples state samples in the window, not 128"
   quit 1
 end
 

@@ -1,13 +1,65 @@
 # Loop runs take longer than their CPU budget
 
 The architecture budgets one loop run (one DC input, about 160 clocks) at 5 minutes on one
-thread. The first cut has about 410 MOSFETs, nearly all on the PSP model through OSDI, and a
-matrix load costs about 2 ms. At reltol = 1e-4 a clock took about 11 s. We moved the
-whole-macro decks to reltol = 1e-3 and gear with a 1 ns step limit, which gives about 5 s a
-clock, so a loop run takes about 13 minutes at typical. The block testbenches keep 1e-4,
-because the settling and offset figures need it.
+thread. The first cut has about 410 MOSFETs on the PSP model through OSDI, and one matrix load
+costs about 1.7 ms. The whole-macro decks run gear at reltol = 1e-3 with a 1 ns step limit. A
+loop run at typical, +0.5 FS, took 676 s of CPU (`signoff sim signoff/darvox.toml loop --corner tt
+--at dc_fs=0.5`, schematic, on a machine shared with other runs), so the budget is not met yet.
 
-This is still over the budget, and it sets the length of CI. The sign-off run of commit 5a91726
-took about 62 minutes on 8 cores, against an aim of 30: nine loop runs in parallel, then the
-wake-up, power-down and offset runs, then the planted fault's three loop runs. A 2-core machine
-would need several times as long.
+## Where the time goes
+
+We profiled the loop deck cut to 43 clocks with `rusage all`, by running signoff's generated deck
+directly in ngspice. Between the phase edges the 1 ns limit sets every step (about 150 points a
+clock). Each of the six source edge groups of a clock (PH2E, PH2 falling; PH1, PH1E, CLK rising;
+PH1E, CLK falling; PH1 falling; PH2, PH2E rising) costs 35 to 60 points at steps of 20 to 40 ps,
+set by the truncation error of the phase drivers and the switches. Newton failures play no part
+(itl4 = 25 changed nothing), so the rejected points are truncation-error rejections.
+
+ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, unless `set xtrtol` says
+otherwise, and that is the largest single factor.
+
+| Attempt (43 clocks, tt, +0.5 FS) | CPU (s) | Accepted | Rejected | Iterations |
+|---|---|---|---|---|
+| gear, reltol 1e-3, 1 ns limit (as committed) | 156 | 20,787 | 4,705 | 81,945 |
+| as above, `.option newtrunc` | 181 | 20,787 | 4,705 | 81,945 |
+| xtrtol 7 | 99 | 13,823 | 1,995 | 50,982 |
+| xtrtol 7, itl4 25 | 104 | 13,823 | 1,995 | 50,982 |
+| xtrtol 7, KLU | 101 | 13,823 | 1,995 | 50,982 |
+| xtrtol 7, vntol 1e-5, 2 ns limit, KLU | 98 | 10,809 | 2,021 | 44,927 |
+| xtrtol 7, trap | 110 | 12,189 | 1,128 | 47,122 |
+| xtrtol 7, 2 ns limit | 89 | 10,809 | 2,021 | 44,991 |
+| xtrtol 7, 4 ns limit, KLU | 93 | 9,420 | 2,036 | 42,278 |
+| xtrtol 7, 8 ns limit, KLU | 81 | 8,791 | 2,037 | 41,013 |
+| xtrtol 7, 4 ns limit, KLU, reltol 2e-3 | 73 | 7,935 | 1,313 | 34,928 |
+| xtrtol 15, 1 ns limit, KLU | 92 | 12,273 | 1,016 | 43,939 |
+| xtrtol 15, 2 ns limit, KLU | 78 | 9,174 | 1,025 | 37,430 |
+| xtrtol 15, 4 ns limit, KLU | 76 | 7,759 | 1,042 | 34,593 |
+| xtrtol 15, 8 ns limit, KLU | 68 | 7,124 | 1,042 | 33,186 |
+
+CPU seconds vary by about 20% with the load of the machine, so the iterations are the figure to
+compare. No run printed a co-simulation time reversal.
+
+## Whole runs
+
+| Settings | Corner | CPU (s) | Code error (FS) | Power (mW) | x1, x2 peak (FS) |
+|---|---|---|---|---|---|
+| as committed | tt | 676 to 750 | 0.0020 | 1.0454 | 0.549, 0.390 |
+| xtrtol 7, 8 ns limit, KLU | tt | 354 | 0.0020 | 1.0453 | 0.536, 0.411 |
+| xtrtol 15, 8 ns limit, KLU | tt | 245 | 0.0019 | 1.0453 | 0.553, 0.414 |
+| xtrtol 15, 8 ns limit, KLU | fast | 232 | 0.0040 | 1.7215 | 0.881, 0.736 |
+| xtrtol 15, 8 ns limit, KLU | slow | 230 | 0.3334 | 0.4814 | 1.751, 1.776 |
+| xtrtol 15, 1 ns limit, KLU | slow | 286 | 0.3335 | 0.4828 | 1.750, 1.776 |
+| xtrtol 7, 8 ns limit, KLU | slow | 275 | 0.0279 | 0.6167 | 1.635, 1.776 |
+
+All runs are schematic, at +0.5 FS, 128 clocks from READY. The first row is `signoff sim`; the
+others ran signoff's generated deck with the settings changed. The peaks of the first three rows
+were taken on a 1 ns interpolated grid and move by a few percent with the step limit, so the loop
+testbench now reads them at a solved breakpoint.
+
+At slow every setting with a raised trtol drives both integrators into the rails and the mean code
+far from the input, while the committed settings met the row at slow (0.002 FS in the last
+sign-off run). The looser truncation error changes the outcome at the slow corner, not only its
+accuracy, so the committed decks keep gear, reltol = 1e-3 and the 1 ns limit, and a loop run still
+takes about 11 to 12 CPU minutes at typical. Why the slow corner is so sensitive (a comparator or
+a DAC edge near its timing limit at ss, 1.08 V, -20 C is the likely place) is still open, and a run
+of the new decks at slow with the committed settings did not finish in the time available.
