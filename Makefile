@@ -6,7 +6,7 @@ VVP := build/rtl/darvox_logic.vvp
 MODEL := build/model/obj/model_record
 MODEL_SOURCES := model/model_record.sv model/darvox_model.sv $(RTL)
 
-.PHONY: all rtl model weights run signoff test clean
+.PHONY: all rtl model weights run signoff test clean crossings range
 
 all: rtl model
 
@@ -31,6 +31,14 @@ weights: model
 # WHOLE MODULATOR AT ONE CORNER
 run: rtl
 	$(SIGNOFF) sim signoff/darvox.toml loop --corner $(CORNER)
+
+# CROSSINGS OF THE RANGES AND INPUT RANGE
+# Outside CI. Each runs signoff sim on crossings/darvox.toml, three runs at a time, and writes a note.
+crossings: rtl
+	tclsh crossings/run.tcl crossings
+
+range: rtl
+	tclsh crossings/run.tcl range
 
 # SIGN-OFF AND TESTS
 signoff: rtl
