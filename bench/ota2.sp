@@ -1,17 +1,19 @@
 OTA2 loop gain, common-mode loop and gain against output swing
 
-* SUPPLIES AND BIAS
+* SUPPLIES
+VVSS vss 0 0
 VDD VDD 0 {vdd}
 VDDG VDDG 0 {vdd}
 VREFCM VCMX 0 {vcm}
 RCM VCMX VCM 50
-VCMIX VCMIS 0 0.3
-RCMI VCMIS VCMI 50
-IBP VBP 0 10u
-XMBP VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-IBN VDD VBN 10u
-XMBN VBN VBN 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 VPD PD 0 0
+
+* BIAS
+.include bench/bias_lines.inc
+* Consumers outside OTA2: the OTA1 tail (ten PMOS units, 40 um2) and the CMREF NMOS unit of
+* each integrator. The loads are their gate capacitance at tt.
+XLBP VBP vss cparasitic c=350f
+XLBN VBN vss cparasitic c=32f
 
 * The CM level of every instance comes from a slow servo into CMC. It stands in for the
 * refresh of the SC-CMFB and has no effect above a few hertz.
@@ -149,6 +151,7 @@ XGS GOP GON GC VBP VCM cmservo
 .save v(A1P) v(A1N) v(G1P) v(G1N) i(VZ1P) i(VZ1N)
 .save v(CA2) v(CG2) i(VZC2) v(CA1) v(CG1) i(VZC1)
 .save v(GOP) v(GON) v(GIP) v(GIN) v(VDDG) i(VDDG)
+.save v(VBP) v(VBN) v(VCMI)
 
 .control
 set num_threads=1
@@ -230,6 +233,8 @@ set pm = "$&pm"
 set cmpm = "$&cmpm"
 set pm2 = "$&pm2"
 set pm1 = "$&pm1"
+set pmc2 = "$&pmc2"
+set pmc1 = "$&pmc1"
 
 * OPEN-LOOP GAIN AGAINST SWING
 ac dec 20 1 3g
@@ -242,6 +247,12 @@ set gain0 = "$&gain"
 op
 let outd = v(GOP) - v(GON)
 set held0 = "$&outd"
+let bias = v(VBP)
+set vbpop = "$&bias"
+let bias = v(VBN)
+set vbnop = "$&bias"
+let bias = v(VCMI)
+set vcmiop = "$&bias"
 
 alter VTARGET dc=0.3
 ac dec 20 1 3g
@@ -279,6 +290,11 @@ if $pm gt 0 & $cmpm gt 0 & $gbw gt 0 & power gt 0 & held lt 0.01
   echo "power_mw = $&power"
   echo "pm_ph2_deg = $pm2"
   echo "pm_ph1_deg = $pm1"
+  echo "cm_pm_ph2_deg = $pmc2"
+  echo "cm_pm_ph1_deg = $pmc1"
+  echo "vbp = $vbpop"
+  echo "vbn = $vbnop"
+  echo "vcmi = $vcmiop"
 else
   echo "ERROR a loop, gain or power measurement failed"
   quit 1
