@@ -14,16 +14,13 @@ VREFPS vrefps 0 {vrefp}
 RREFP vrefps vrefp 50
 VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
-VVCMIS vcmis 0 0.3
-RVCMI vcmis vcmi 200
-XCVCMI vcmi vss cap_cmim w=80u l=80u
 
-* BIAS LINES
-* One unit a line, fed with the nominal 10 uA at every corner.
-IBN vdd vbn 10u
-XMBN vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-IBP vbp vss 10u
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* BIAS
+.include bench/bias_lines.inc
+* Consumers outside OTA1: the OTA2 tail (four PMOS units, 16 um2) and the CMREF NMOS unit of
+* each integrator. The loads are their gate capacitance at tt.
+XLBP vbp vss cparasitic c=140f
+XLBN vbn vss cparasitic c=32f
 
 * PH1 NETWORK, DIFFERENTIAL BREAK
 XA vdd vss pd vbn vbp aip ain aop aon acmc ota1
@@ -109,18 +106,47 @@ ECRN crn con vbp vcm 1
 RCRP crp ccmc {rrefresh}
 RCRN crn ccmc {rrefresh}
 
+* PH1 NETWORK, COMMON-MODE BREAK AT CMC
+XD vdd vss pd vbn vbp dip din dop don dcmcpin ota1
+VDCI dcmcpin dcmc dc 0 ac 1
+IDCI vss dcmcpin dc 0 ac 0
+XDCIP din dop cap_cmim w=54.77u l=54.77u
+XDCIN dip don cap_cmim w=54.77u l=54.77u
+XDCPP dop vss cparasitic c=300f
+XDCPN don vss cparasitic c=300f
+XDCTP din vss cparasitic c=30f
+XDCTN dip vss cparasitic c=30f
+RDDP din vcmi 1meg
+RDDN dip vcmi 1meg
+XDSP dop vdd dsp vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XDSN don vdd dsn vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XDCSP dsp vcm cap_cmim w=18.26u l=18.26u
+XDCSN dsn vcm cap_cmim w=18.26u l=18.26u
+XDFP dop vdd dfp vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XDFN don vdd dfn vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XDCFP dfp vcm cap_cmim w=16.83u l=16.83u
+XDCFN dfn vcm cap_cmim w=16.83u l=16.83u
+XDKP dop dcmc cap_cmim w=20u l=20u
+XDKN don dcmc cap_cmim w=20u l=20u
+EDRP drp dop vbp vcm 1
+EDRN drn don vbp vcm 1
+RDRP drp dcmc {rrefresh}
+RDRN drn dcmc {rrefresh}
+
 * STARTING POINT
 * The inputs sit on capacitors and 1 Mohm only, so the operating point is seeded to avoid a latched solution.
-.nodeset v(aip)=0.3 v(ain)=0.3 v(bip)=0.3 v(bin)=0.3 v(cip)=0.3 v(cin)=0.3
-.nodeset v(aop)=0.6 v(aon)=0.6 v(bop)=0.6 v(bon)=0.6 v(cop)=0.6 v(con)=0.6
+.nodeset v(aip)=0.3 v(ain)=0.3 v(bip)=0.3 v(bin)=0.3 v(cip)=0.3 v(cin)=0.3 v(dip)=0.3 v(din)=0.3
+.nodeset v(aop)=0.6 v(aon)=0.6 v(bop)=0.6 v(bon)=0.6 v(cop)=0.6 v(con)=0.6 v(dop)=0.6 v(don)=0.6
 .nodeset v(g0op)=0.6 v(g0on)=0.6 v(g3op)=0.75 v(g3on)=0.45 v(g6op)=0.9 v(g6on)=0.3
 
 * GAIN AGAINST OUTPUT SWING
 * Resistive feedback holds each output at 0, 0.3 or 0.6 V differential, and the gain is read
-* across the OTA terminals, where the feedback does not enter.
+* across the OTA terminals, where the feedback does not enter. The sources sit on 2 VCMI - VCM,
+* so the inputs sit at VCMI when the outputs sit at VCM.
+BGREF gref 0 v=2*v(vcmi)-v(vcm)
 XG0 vdd vss pd vbn vbp g0ip g0in g0op g0on g0cmc ota1
-VG0P g0sp 0 dc 0 ac 0.5
-VG0N g0sn 0 dc 0 ac 0.5 180
+VG0P g0sp gref dc 0 ac 0.5
+VG0N g0sn gref dc 0 ac 0.5 180
 RG0IP g0sp g0in 10meg
 RG0IN g0sn g0ip 10meg
 RG0FP g0op g0in 10meg
@@ -135,8 +161,8 @@ RG0RP g0rp g0cmc {rrefresh}
 RG0RN g0rn g0cmc {rrefresh}
 
 XG3 vdd vss pd vbn vbp g3ip g3in g3op g3on g3cmc ota1
-VG3P g3sp 0 dc -0.15 ac 0.5
-VG3N g3sn 0 dc 0.15 ac 0.5 180
+VG3P g3sp gref dc -0.15 ac 0.5
+VG3N g3sn gref dc 0.15 ac 0.5 180
 RG3IP g3sp g3in 10meg
 RG3IN g3sn g3ip 10meg
 RG3FP g3op g3in 10meg
@@ -151,8 +177,8 @@ RG3RP g3rp g3cmc {rrefresh}
 RG3RN g3rn g3cmc {rrefresh}
 
 XG6 vdd vss pd vbn vbp g6ip g6in g6op g6on g6cmc ota1
-VG6P g6sp 0 dc -0.3 ac 0.5
-VG6N g6sn 0 dc 0.3 ac 0.5 180
+VG6P g6sp gref dc -0.3 ac 0.5
+VG6N g6sn gref dc 0.3 ac 0.5 180
 RG6IP g6sp g6in 10meg
 RG6IN g6sn g6ip 10meg
 RG6FP g6op g6in 10meg
@@ -168,14 +194,15 @@ RG6RN g6rn g6cmc {rrefresh}
 
 .control
 set num_threads=1
-save aop aon abp abn bop bon bbp bbn ccmc ccmcpin vaip#branch vain#branch vbip#branch vbin#branch vcci#branch
-save g0op g0on g0ip g0in g3op g3on g3ip g3in g6op g6on g6ip g6in vvddb#branch vddb
+save aop aon abp abn bop bon bbp bbn ccmc ccmcpin dcmc dcmcpin vaip#branch vain#branch vbip#branch vbin#branch vcci#branch vdci#branch
+save g0op g0on g0ip g0in g3op g3on g3ip g3in g6op g6on g6ip g6in vvddb#branch vddb vbp vbn vcmi
 
 * VOLTAGE INJECTION
 ac dec 40 10 2g
 let tva = -(v(aop)-v(aon))/(v(abp)-v(abn))
 let tvb = -(v(bop)-v(bon))/(v(bbp)-v(bbn))
 let tvc = -v(ccmc)/v(ccmcpin)
+let tvd = -v(dcmc)/v(dcmcpin)
 let gain0 = (v(g0op)-v(g0on))/(v(g0ip)-v(g0in))
 let gain3 = (v(g3op)-v(g3on))/(v(g3ip)-v(g3in))
 let gain6 = (v(g6op)-v(g6on))/(v(g6ip)-v(g6in))
@@ -215,6 +242,7 @@ alter @vain[acmag]=0
 alter @vbip[acmag]=0
 alter @vbin[acmag]=0
 alter @vcci[acmag]=0
+alter @vdci[acmag]=0
 alter @iaip[acmag]=0.5
 alter @iain[acmag]=0.5
 alter @iain[acphase]=180
@@ -222,49 +250,67 @@ alter @ibip[acmag]=0.5
 alter @ibin[acmag]=0.5
 alter @ibin[acphase]=180
 alter @icci[acmag]=1
+alter @idci[acmag]=1
 ac dec 40 10 2g
 let ida = i(vaip)-i(vain)
 let idb = i(vbip)-i(vbin)
 let idc = i(vcci)
+let idd = i(vdci)
 let tia = ida/(1-ida)
 let tib = idb/(1-idb)
 let tic = idc/(1-idc)
+let tid = idd/(1-idd)
 let tv1 = {$vplot}.tva
 let tv2 = {$vplot}.tvb
 let tv3 = {$vplot}.tvc
+let tv4 = {$vplot}.tvd
 let ta = (tv1*tia-1)/(tv1+tia+2)
 let tb = (tv2*tib-1)/(tv2+tib+2)
 let tc = (tv3*tic-1)/(tv3+tic+2)
+let td = (tv4*tid-1)/(tv4+tid+2)
 let mta = db(ta)
 let mtb = db(tb)
 let mtc = db(tc)
+let mtd = db(td)
 let pta = 180/pi*ph(ta)
 let ptb = 180/pi*ph(tb)
 let ptc = 180/pi*ph(tc)
+let ptd = 180/pi*ph(td)
 let pm_ph1 = -1
 let pm_ph2 = -1
-let ota1_cm_pm_deg = -1
+let cm_ph1 = -1
+let cm_ph2 = -1
 meas ac fua when mta=0 fall=1
 meas ac fub when mtb=0 fall=1
 meas ac fuc when mtc=0 fall=1
+meas ac fud when mtd=0 fall=1
 meas ac pha find pta at=fua
 meas ac phb find ptb at=fub
 meas ac phc find ptc at=fuc
+meas ac phd find ptd at=fud
 let pm_ph1 = 180+pha
 let pm_ph2 = 180+phb
-let ota1_cm_pm_deg = 180+phc
+let cm_ph2 = 180+phc
+let cm_ph1 = 180+phd
 if pm_ph1 > 180
   let pm_ph1 = pm_ph1-360
 end
 if pm_ph2 > 180
   let pm_ph2 = pm_ph2-360
 end
-if ota1_cm_pm_deg > 180
-  let ota1_cm_pm_deg = ota1_cm_pm_deg-360
+if cm_ph2 > 180
+  let cm_ph2 = cm_ph2-360
+end
+if cm_ph1 > 180
+  let cm_ph1 = cm_ph1-360
 end
 let ota1_pm_deg = pm_ph1
 if pm_ph2 < pm_ph1
   let ota1_pm_deg = pm_ph2
+end
+let ota1_cm_pm_deg = cm_ph1
+if cm_ph2 < cm_ph1
+  let ota1_cm_pm_deg = cm_ph2
 end
 
 * FIGURES
@@ -279,8 +325,16 @@ if pm_ph1 > 0
     echo "pm_deg = $&ota1_pm_deg"
   end
 end
-if ota1_cm_pm_deg > 0
-  echo "cm_pm_deg = $&ota1_cm_pm_deg"
+if cm_ph1 > 0
+  echo "cm_pm_ph1_deg = $&cm_ph1"
+end
+if cm_ph2 > 0
+  echo "cm_pm_ph2_deg = $&cm_ph2"
+end
+if cm_ph1 > 0
+  if cm_ph2 > 0
+    echo "cm_pm_deg = $&ota1_cm_pm_deg"
+  end
 end
 
 * IDLE POWER
@@ -289,6 +343,9 @@ let ota1_power_mw = -1
 meas tran iavg avg vvddb#branch from=300n to=400n
 meas tran vddavg avg v(vddb) from=300n to=400n
 let ota1_power_mw = -iavg*vddavg*1000
+meas tran vbp avg v(vbp) from=300n to=400n
+meas tran vbn avg v(vbn) from=300n to=400n
+meas tran vcmi avg v(vcmi) from=300n to=400n
 
 if ota1_power_mw > 0
   echo "power_mw = $&ota1_power_mw"
