@@ -1,8 +1,9 @@
-int1 input switch resistance
+int1 input switch resistance over +-0.85 FS
 
-.param tedge=0.2n tramp=100n tspan=60n
-.param vlow={vcm-0.15} vhigh={vcm+0.15}
-.csparam tramp={tramp} tend={tramp+tspan}
+.param tedge=0.2n tramp=100n slope=5e6 fsside=0.3 lead=0.075
+.param vlow={vcm-0.85*fsside-lead} vhigh={vcm+0.85*fsside+lead}
+.param tspan={(vhigh-vlow)/slope}
+.csparam tramp={tramp} tend={tramp+tspan} vcm={vcm} fsside={fsside}
 
 * SUPPLIES AND REFERENCES
 VVSS vss 0 0
@@ -14,19 +15,17 @@ VREFPS vrefps 0 {vrefp}
 RREFP vrefps vrefp 50
 VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
-VVCMIS vcmis 0 0.3
-RVCMI vcmis vcmi 200
-XCVCMI vcmi vss cap_cmim w=80u l=80u
 
-* BIAS LINES
-IBN vdd vbn 10u
-XMBN vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-IBP vbp vss 10u
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* BIAS
+.include bench/bias_lines.inc
+* Consumers outside int1: the OTA2 tail (four PMOS units, 16 um2) and the CMREF NMOS unit of int2.
+XLBP vbp vss cparasitic c=140f
+XLBN vbn vss cparasitic c=16f
 
 * INPUT RAMP
-* A 5 V/us ramp from -0.5 FS to +0.5 FS on INP draws about 8 uA a unit, and the switch
-* resistance is the lag across it over that current.
+* A 5 V/us ramp on INP draws about 8 uA a unit, and the switch resistance is the lag across it
+* over that current. The ramp runs 15 ns past each end of +-0.85 FS, so the lag has settled at
+* both ends of the window.
 VINP inps 0 pwl(0 {vlow} {tramp} {vlow} {tramp+tspan} {vhigh})
 RINP inps inp 200
 VINN inns 0 {vcm}
@@ -63,10 +62,44 @@ save inp xdut.bp0 vinp#branch
 tran 0.05n $&tend
 let unit = -vinp#branch/3
 let ron = (v(inp)-v(xdut.bp0))/unit
-meas tran ron_ohm max ron from=$&tramp+15n to=$&tend
-meas tran ron_min min ron from=$&tramp+15n to=$&tend
-let dr_ohm = ron_ohm-ron_min
-echo "dr_ohm = $&dr_ohm"
+let vlevel = vcm-0.85*fsside
+meas tran tfirst when v(inp)=$&vlevel td=$&tramp
+let vlevel = vcm+0.85*fsside
+meas tran tlast when v(inp)=$&vlevel td=$&tramp
+meas tran ron_max max ron from=$&tfirst to=$&tlast
+meas tran ron_min min ron from=$&tfirst to=$&tlast
+
+* RESISTANCE AT FIVE LEVELS
+let ron_n85 = -1
+let ron_n50 = -1
+let ron_0 = -1
+let ron_p50 = -1
+let ron_p85 = -1
+let vlevel = vcm-0.85*fsside
+meas tran ron_n85 find ron when v(inp)=$&vlevel td=$&tramp
+let vlevel = vcm-0.5*fsside
+meas tran ron_n50 find ron when v(inp)=$&vlevel td=$&tramp
+let vlevel = vcm
+meas tran ron_0 find ron when v(inp)=$&vlevel td=$&tramp
+let vlevel = vcm+0.5*fsside
+meas tran ron_p50 find ron when v(inp)=$&vlevel td=$&tramp
+let vlevel = vcm+0.85*fsside
+meas tran ron_p85 find ron when v(inp)=$&vlevel td=$&tramp
+let found = (ron_n85 gt 0)+(ron_n50 gt 0)+(ron_0 gt 0)+(ron_p50 gt 0)+(ron_p85 gt 0)
+
+* FIGURES
+if found = 5 & ron_min > 0
+  let dr_ohm = ron_max-ron_min
+  echo "ron_n85_ohm = $&ron_n85"
+  echo "ron_n50_ohm = $&ron_n50"
+  echo "ron_0_ohm = $&ron_0"
+  echo "ron_p50_ohm = $&ron_p50"
+  echo "ron_p85_ohm = $&ron_p85"
+  echo "dr_ohm = $&dr_ohm"
+else
+  echo "ERROR the switch resistance was not found at every level"
+  quit 1
+end
 .endc
 
 .end
