@@ -33,22 +33,26 @@ Wire loads are estimated with cparasitic on the OTA inputs (20 fF), plates (15 f
 
 ## Results
 
-These figures are from `signoff sim signoff/darvox.toml BENCH --corner CORNER` runs of the first-cut schematics at tt, slow and fast, made while the block was designed. The sign-off figures of the whole macro, from the CI run, are in the README.
+The OTA2 testbench places the OTA in its PH2 network (C2s through the P2E switch, C2i, sense caps) and in its PH1 network (C2i only, the x2 summing cap of the quantizer with its floating node, sense and refresh caps). The differential loop is broken at the OTA inputs and the CM loop at CMC, in both networks, and each loop gain is combined from a voltage and a current injection. ota2.pm_deg and ota2.cm_pm_deg are the worse of the two networks. Gain against swing is read open loop at 1 Hz with a slow servo holding the output at 0, 0.3 and 0.6 V differential.
 
-The OTA2 testbench places the OTA in its PH2 network (C2s through the P2E switch, C2i, sense caps) and in its PH1 network (C2i only, the x2 summing cap of the quantizer with its floating node, sense and refresh caps). The differential loop is broken at the OTA inputs and the CM loop at CMC, and each loop gain is combined from a voltage and a current injection. Gain against swing is read open loop at 1 Hz with a slow servo holding the output at 0, 0.3 and 0.6 V differential. The bias lines come from ideal 10 uA references into unit devices, so the corner shift of the constant-gm bias is not included.
+VBN, VBP and VCMI come from the bias cell with its line loads. The testbench adds 350 fF on VBP for the OTA1 tail (ten PMOS units) and 32 fF on VBN for the CMREF units of both integrators, their gate capacitance at tt. The figures below are from `signoff sim signoff/darvox.toml ota2 --corner CORNER` at tt, slow and fast, on the schematic with estimated wire loads.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| ota2.pm_deg (worse phase) | 82.0 | 87.5 | 76.8 | at least 60 |
-| PM in PH2 (deg) | 90.8 | 106.1 | 85.7 | |
-| ota2.cm_pm_deg | 100.1 | 93.5 | 101.9 | at least 45 |
-| ota2.gbw_mhz | 34.0 | 33.4 | 34.4 | |
-| ota2.dc_gain_db | 51.7 | 52.2 | 50.7 | |
-| ota2.gain300_db | 51.3 | 51.6 | 50.4 | |
-| ota2.gain600_db | 49.5 | 47.3 | 49.3 | |
-| ota2.power_mw | 0.196 | 0.165 | 0.223 | 0.25 at tt |
+| ota2.pm_deg (worse network) | 81.8 | 82.4 | 80.5 | at least 60 |
+| ota2.pm_ph1_deg | 81.8 | 82.4 | 80.5 | |
+| ota2.pm_ph2_deg | 90.6 | 100.8 | 88.2 | |
+| ota2.cm_pm_deg (worse network) | 100.3 | 101.5 | 98.9 | at least 45 |
+| ota2.cm_pm_ph1_deg | 100.3 | 101.5 | 98.9 | |
+| ota2.cm_pm_ph2_deg | 102.2 | 102.9 | 101.6 | |
+| ota2.gbw_mhz | 33.6 | 25.7 | 43.5 | |
+| ota2.dc_gain_db | 51.6 | 52.0 | 50.8 | |
+| ota2.gain300_db | 51.4 | 51.6 | 50.5 | |
+| ota2.gain600_db | 49.8 | 48.2 | 48.8 | |
+| ota2.power_mw | 0.193 | 0.112 | 0.321 | 0.25 at tt |
+| VBP, VBN, VCMI (V) | 0.611, 0.418, 0.291 | 0.483, 0.443, 0.288 | 0.733, 0.408, 0.305 | |
 
-The PH1 network has the higher feedback factor (about 0.9 against 0.45), so it sets the worse phase margin. The PH2 loop crosses unity at 16 to 19 MHz, which gives about 0.5% linear settling in 50 ns.
+These runs replace the first-cut figures, which came from ideal 10 uA references into unit devices and a 0.3 V source for VCMI. With those, the worst margins were 76.8 deg (fast) and 93.5 deg (slow), and the GBW stayed at 33 to 34 MHz over the corners. The bias cell gives about 6.6 uA a unit at slow and 15 uA at fast, so the GBW now follows the corner (25.7 to 43.5 MHz) and power at fast is 0.32 mW. The PH1 network has the higher feedback factor (about 0.9 against 0.45), so it sets the worse margin in both loops. The PH2 loop crosses unity at 13.7 MHz at slow, which gives 0.5% linear settling in about 62 ns of the 78 ns PH2.
 
 ## What was not run
 

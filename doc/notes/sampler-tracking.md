@@ -1,0 +1,29 @@
+# Input sampler resistance against input level
+
+The input switches of int1 are bootstrapped NMOS devices, one 4 um device for each 1.5 pF unit, with one boot capacitor a side. The model takes the switch resistance against input level from the sampler testbench, and the sampler_tracking row holds its spread at the slow corner to 200 ohm, the sampler distortion budget of the architecture.
+
+## Testbench
+
+The sampler testbench keeps PH1 high after one PH2 has charged the boot capacitors and ramps INP at 5 V/us through 200 ohm while INN stays at VCM. The ramp runs from 0.27 V to 0.93 V, so it starts and ends 15 ns (75 mV) outside +-0.85 FS (0.255 V a side around VCM), and the lag has settled at both ends of the window. The resistance is the voltage across the unit switch (INP to the bottom plate of unit 0) over a third of the INP current. dr_ohm is the spread between the largest and smallest resistance while INP is within +-0.85 FS. VBN, VBP and VCMI come from the bias cell with its line loads, plus 140 fF on VBP for the OTA2 tail and 16 fF on VBN for the CMREF unit of int2.
+
+The INP current also charges the boot circuit's gate node, so the figures read a little high, by about the ratio of that node to the three units (about 1%).
+
+## Results
+
+Schematic of int1 with estimated wire loads, from `signoff sim signoff/darvox.toml sampler --corner CORNER` at each corner.
+
+| Input level (FS) | tt (ohm) | slow (ohm) | fast (ohm) |
+|---|---|---|---|
+| -0.85 | 199.9 | 262.8 | 189.0 |
+| -0.5 | 206.0 | 274.9 | 192.4 |
+| 0 | 214.9 | 293.0 | 197.4 |
+| +0.5 | 224.0 | 311.8 | 202.5 |
+| +0.85 | 230.5 | 325.6 | 206.1 |
+| sampler.dr_ohm | 30.5 | 62.8 | 17.1 |
+
+The limit is 200 ohm at slow. These runs replace the first-cut figures (dr_ohm of 13.7, 28.3 and 7.6 ohm), which came from ideal 10 uA bias lines, a 0.3 V source for VCMI and a ramp that began at -0.5 FS. That bench measured from 15 ns into its ramp, so its window ran from -0.25 to +0.5 FS only. The resistance rises steadily with the input, because the switch body stays at VSS and its threshold rises with the source.
+
+## What was not run
+
+- Mismatch was not sampled, and the crossings of the corners were not run.
+- The tracking error was not simulated with a sine. The model computes it from the resistance above.
