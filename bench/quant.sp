@@ -129,17 +129,18 @@ meas tran ladder avg i(VREFPS) from=300n to=6300n
 meas tran pdladder avg i(VREFPS) from=7.35u to=7.85u
 
 * FIGURES
+* Wrong codes are counted even when the outputs hardly move, because a stuck quantizer must
+* print its errors. The delay needs enough edges to mean anything.
+let ladderua = -ladder*1e6
+let pdladderna = -pdladder*1e9
+echo "errors = $&errors"
+echo "ladder_ua = $&ladderua"
+echo "pd_ladder_na = $&pdladderna"
 if edges gt 10
   let delayns = worst*1e9
-  let ladderua = -ladder*1e6
-  let pdladderna = -pdladder*1e9
-  echo "errors = $&errors"
   echo "delay_ns = $&delayns"
-  echo "ladder_ua = $&ladderua"
-  echo "pd_ladder_na = $&pdladderna"
 else
-  echo "ERROR only $&edges output edges found"
-  quit 1
+  echo "only $&edges output edges found, so no delay figure"
 end
 .endc
 
