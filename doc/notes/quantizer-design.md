@@ -41,10 +41,26 @@ The static quantizer testbench drives u through 200 ohm and x1 and x2 through 30
 | quant.ladder_ua | 9.54 | 8.58 | 10.47 |
 | quant.pd_ladder_na | 0.0005 | 0.0009 | -0.013 |
 
+The static figures were run again at tt, slow and fast after the testbench was changed to print its error count even when the outputs hardly move (same commands, schematic). They are unchanged from the table above. With the summing-plate fault of the planted-fault patch applied to a copy of the tree, the same runs gave 49, 18 and 46 wrong codes at tt, slow and fast.
+
+### Comparator offsets
+
+The offset testbench (quant_offset) holds x1 and x2 at VCM and searches the trip point of each comparator in u. Each run tests one level for each comparator in three successive clocks, and a bisection over ten runs, after two runs that check the window of +-0.16 V around each threshold, leaves a resolution of 0.08 mV at the summing node. The trip error is carried to the summing node by the gain from u to SUMP - SUMN, read just before the strobe (0.257 at tt). A comparator that does not flip inside its window stops the run with an error.
+
+From `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30` (schematic, commit 92d56eb):
+
+| Figure | Nominal | Mean | Sigma | 3 sigma row figure | Limit |
+|---|---|---|---|---|---|
+| quant_offset.vos0_mv (y = -2/3 FS) | 3.74 | 4.63 | 5.42 | 20.9 | within +-10 |
+| quant_offset.vos1_mv (y = 0) | -0.04 | -1.92 | 12.47 | -39.3 | within +-10 |
+| quant_offset.vos2_mv (y = +2/3 FS) | -1.97 | -2.36 | 8.04 | -26.5 | within +-10 |
+
+The nominal column is a run of the same deck on the typical models without mismatch. The budget is missed by a factor of two to four, and the design has not been changed yet. Nominal runs with a 2 mV source in series with one gate showed where the offset comes from. A step on an input device moved the trip of Q1 by 2.6 mV at the summing node, because the gate capacitance of the input devices rises at the strobe and divides the floating node's signal by about 1.3. A step on a latch NMOS (2u/0.13u) moved it by 1.4 mV, and on a latch PMOS by 0.24 mV. With the kit's mismatch (3.9 mV um for the NMOS threshold and 2 nm of length, which shifts the threshold of a 0.13 um device by about 4 mV), the latch NMOS pair gives about 8 mV and the input devices about 3.6 mV at one sigma. Doubling the input devices to 32u/0.5u lowered the summing node gain to 0.242 and raised the gate step's effect to 3.1 mV for 2 mV, so larger input devices alone gain little. Mismatch runs of a longer latch NMOS were not made.
+
 The ladder draws 5.7 uW from the references at tt. A sweep of y in steps of 0.05 FS at tt, run with the earlier 1u/2u switches, put the lower threshold at about -0.65 FS.
 
 ## What was not run
 
-- No mismatch samples were run. From the kit's 3.9 mV um for the NMOS threshold, the four input devices give 2.8 mV of offset at one sigma, or 8.3 mV at 3 sigma at the summing node, before the latch devices and the replica caps are counted.
+- Mismatch was run at tt only (30 samples), and the offsets at slow and fast were not run.
 - Power-down leakage was checked once at fast, 85 C, outside any project testbench (about 0.1 uA from VDD, 0.01 nA from VREFP).
 - The threshold sweep was run at tt only, and kickback onto X1P, X2P and the input pins was not measured.
