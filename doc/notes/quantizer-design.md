@@ -55,7 +55,7 @@ From `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30` (sc
 | quant_offset.vos1_mv (y = 0) | -0.04 | -1.92 | 12.47 | -39.3 | within +-10 |
 | quant_offset.vos2_mv (y = +2/3 FS) | -1.97 | -2.36 | 8.04 | -26.5 | within +-10 |
 
-The nominal column is a run of the same deck on the typical models without mismatch. The budget is missed by a factor of two to four, and the design has not been changed yet. Nominal runs with a 2 mV source in series with one gate showed where the offset comes from. A step on an input device moved the trip of Q1 by 2.6 mV at the summing node, because the gate capacitance of the input devices rises at the strobe and divides the floating node's signal by about 1.3. A step on a latch NMOS (2u/0.13u) moved it by 1.4 mV, and on a latch PMOS by 0.24 mV. With the kit's mismatch (3.9 mV um for the NMOS threshold and 2 nm of length, which shifts the threshold of a 0.13 um device by about 4 mV), the latch NMOS pair gives about 8 mV and the input devices about 3.6 mV at one sigma. Doubling the input devices to 32u/0.5u lowered the summing node gain to 0.242 and raised the gate step's effect to 3.1 mV for 2 mV, so larger input devices alone gain little. Mismatch runs of a longer latch NMOS were not made.
+The nominal column is a run of the same deck on the typical models without mismatch. The budget is missed by a factor of two to four, and the design has not been changed yet. Nominal runs with a 2 mV source in series with one gate showed where the offset comes from. A step on an input device moved the trip of Q1 by 2.6 mV at the summing node, because the gate capacitance of the input devices rises at the strobe and divides the floating node's signal by about 1.3. A step on a latch NMOS (2u/0.13u) moved it by 1.6 mV, and on a latch PMOS by 0.24 mV. With the kit's mismatch (3.9 mV um for the NMOS threshold and 2 nm of length, which shifts the threshold of a 0.13 um device by about 4 mV), the latch NMOS pair gives about 8 mV and the input devices about 3.6 mV at one sigma. Doubling the input devices to 32u/0.5u lowered the summing node gain to 0.242 and raised the gate step's effect to 3.2 mV for 2 mV, so larger input devices alone gain little. Mismatch runs of a longer latch NMOS were not made.
 
 The ladder draws 5.7 uW from the references at tt. A sweep of y in steps of 0.05 FS at tt, run with the earlier 1u/2u switches, put the lower threshold at about -0.65 FS.
 
