@@ -14,15 +14,7 @@ VREFPS vrefps 0 {vrefp}
 RREFP vrefps vrefp 50
 VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
-VVCMIS vcmis 0 0.3
-RVCMI vcmis vcmi 200
-XCVCMI vcmi vss cap_cmim w=80u l=80u
-
-* BIAS LINES
-IBN vdd vbn 10u
-XMBN vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-IBP vbp vss 10u
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+.include bench/bias_lines.inc
 
 * SHORTED INPUT
 VINP inps 0 {vcm}
@@ -69,28 +61,7 @@ XDUT vdd vss pd vbn vbp vcmi vcm vrefp vrefn inp inn p1 p1b p1e p1eb p2 p2b p2e 
 + sel0 sel1 sel2 rsti x1p x1n int1
 
 * NEXT STAGES
-XSNP x1p p1 x2sp vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XSPP x1p p1b x2sp vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
-XSNN x1n p1 x2sn vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XSPN x1n p1b x2sn vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
-XC2P x2tp x2sp cap_cmim w=18.26u l=18.26u
-XC2N x2tn x2sn cap_cmim w=18.26u l=18.26u
-XT2P x2tp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XT2N x2tn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XQNP x1p p1 qsp vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XQPP x1p p1b qsp vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
-XQNN x1n p1 qsn vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XQPN x1n p1b qsn vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.6u ps=4.6u
-XCQP qsp vcm cap_cmim w=16.83u l=16.83u
-XCQN qsn vcm cap_cmim w=16.83u l=16.83u
-XR2P x2sp p2 vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XR2N x2sn p2 vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XI2P x2tp p2 vcmi vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XI2N x2tn p2 vcmi vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XRQP qsp p2 vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XRQN qsn p2 vcm vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.6u ps=2.6u
-XCWP x1p vss cparasitic c=30f
-XCWN x1n vss cparasitic c=30f
+.include bench/int1_loads.inc
 
 .control
 set num_threads=1
