@@ -2,18 +2,36 @@
 + SEL0 SEL1 SEL2 RSTI X1P X1N
 
 * AMPLIFIER AND INTEGRATING CAPACITORS
-XOTA VDD VSS PD VBN VBP AIP AIN X1P X1N CMC ota1
-XCIP AIN X1P cap_cmim w=54.77u l=54.77u ; Ci1 = 4.5 pF = Cs, so k1 = 1
-XCIN AIP X1N cap_cmim w=54.77u l=54.77u ; matched to XCIP
+XOTA VDD VSS PD VBN VBP AIP AIN X1P X1N CMC ota1_core
+* Ci1 = 4.5 pF = Cs, so k1 = 1. Every array capacitor is a 0.75 pF unit, the largest square
+* that the drawn MIM cell takes, so the layout and this netlist hold the same units.
+XCIP0 AIN X1P cap_cmim w=22.36u l=22.36u ; one of six 0.75 pF units
+XCIP1 AIN X1P cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIP2 AIN X1P cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIP3 AIN X1P cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIP4 AIN X1P cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIP5 AIN X1P cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIN0 AIP X1N cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIN1 AIP X1N cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIN2 AIP X1N cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIN3 AIP X1N cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIN4 AIP X1N cap_cmim w=22.36u l=22.36u ; matched to XCIP0
+XCIN5 AIP X1N cap_cmim w=22.36u l=22.36u ; matched to XCIP0
 
 * SAMPLING AND DAC CAPACITORS
 * The P-side units charge the inverting input, so a rising INP raises X1P.
-XCUP0 TP BP0 cap_cmim w=31.62u l=31.62u ; Cu = 1.5 pF, three units make Cs = 4.5 pF
-XCUP1 TP BP1 cap_cmim w=31.62u l=31.62u ; matched to XCUP0
-XCUP2 TP BP2 cap_cmim w=31.62u l=31.62u ; matched to XCUP0
-XCUN0 TN BN0 cap_cmim w=31.62u l=31.62u ; matched to XCUP0
-XCUN1 TN BN1 cap_cmim w=31.62u l=31.62u ; matched to XCUP0
-XCUN2 TN BN2 cap_cmim w=31.62u l=31.62u ; matched to XCUP0
+XCUP0A TP BP0 cap_cmim w=22.36u l=22.36u ; Cu = 1.5 pF in two 0.75 pF units, three Cu make Cs = 4.5 pF
+XCUP0B TP BP0 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUP1A TP BP1 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUP1B TP BP1 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUP2A TP BP2 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUP2B TP BP2 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUN0A TN BN0 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUN0B TN BN0 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUN1A TN BN1 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUN1B TN BN1 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUN2A TN BN2 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
+XCUN2B TN BN2 cap_cmim w=22.36u l=22.36u ; matched to XCUP0A
 
 * TOP-PLATE SWITCHES
 * All four are 10 um NMOS because the top plates sit near VCMI, where an NMOS has full overdrive.
@@ -190,4 +208,9 @@ XCPXN X1N VSS cparasitic c=330f ; matched to XCPXP
 XCPCM CMC VSS cparasitic c=5f ; CMC wiring
 XCPGP BGP VSS cparasitic c=5f ; boosted gate wiring
 XCPGN BGN VSS cparasitic c=5f ; matched to XCPGP
+XCPCP X1P VSS cparasitic c=110f ; bottom plates of the OTA's compensation capacitors
+XCPCN X1N VSS cparasitic c=110f ; matched to XCPCP
+XCPWP X1P VSS cparasitic c=20f ; OTA output wiring
+XCPWN X1N VSS cparasitic c=20f ; matched to XCPWP
+XCPWC CMC VSS cparasitic c=10f ; OTA CMC wiring
 .ends int1

@@ -1,4 +1,4 @@
-.subckt ota1 VDD VSS PD VBN VBP INP INN OUTP OUTN CMC
+.subckt ota1_core VDD VSS PD VBN VBP INP INN OUTP OUTN CMC
 
 * POWER-DOWN INVERTER
 XMPDP PDB PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; drives one clamp gate
@@ -27,17 +27,25 @@ XM8 OUTN CMC VDD VDD sg13_lv_pmos w=100u l=1u ng=25 ad=30p as=30p pd=202u ps=202
 * MILLER COMPENSATION
 XRZP D1 ZP VSS rppd w=1u l=7.6u ; about 2 kohm, puts the zero just above the second pole
 XRZN D2 ZN VSS rppd w=1u l=7.6u ; matched to XRZP
-XCCP ZP OUTP cap_cmim w=32.7u l=32.7u ; 1.6 pF sets the GBW near 60 MHz
-XCCN ZN OUTN cap_cmim w=32.7u l=32.7u ; matched to XCCP
-XCPCP OUTP VSS cparasitic c=110f ; bottom plate of XCCP
-XCPCN OUTN VSS cparasitic c=110f ; matched to XCPCP
+XCCP0 ZP OUTP cap_cmim w=23.09u l=23.09u ; two 0.8 pF units make 1.6 pF, which sets the GBW near 60 MHz
+XCCP1 ZP OUTP cap_cmim w=23.09u l=23.09u ; matched to XCCP0
+XCCN0 ZN OUTN cap_cmim w=23.09u l=23.09u ; matched to XCCP0
+XCCN1 ZN OUTN cap_cmim w=23.09u l=23.09u ; matched to XCCP0
 
 * POWER-DOWN CLAMPS
 XMCC CMC PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; pulls the CMC line and its caps to VDD quickly
 XMC1 D1 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; holds the second stage off
 XMC2 D2 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; as XMC1
 
-* WIRE LOADS
+.ends ota1_core
+
+.subckt ota1 VDD VSS PD VBN VBP INP INN OUTP OUTN CMC
+XCORE VDD VSS PD VBN VBP INP INN OUTP OUTN CMC ota1_core
+
+* PLATE AND WIRE LOADS
+* The drawn OTA is part of the drawn int1, whose extraction carries these loads.
+XCPCP OUTP VSS cparasitic c=110f ; bottom plates of XCCP0 and XCCP1
+XCPCN OUTN VSS cparasitic c=110f ; matched to XCPCP
 XCWP OUTP VSS cparasitic c=20f ; output wiring
 XCWN OUTN VSS cparasitic c=20f ; matched to XCWP
 XCWC CMC VSS cparasitic c=10f ; CMC wiring
