@@ -4,7 +4,7 @@ CORNER ?= tt
 RTL := rtl/darvox_logic.sv
 VVP := build/rtl/darvox_logic.vvp
 
-.PHONY: all rtl run signoff test clean
+.PHONY: all rtl layout layout-png run signoff test clean
 
 all: rtl
 
@@ -14,6 +14,17 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# FIRST INTEGRATOR LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/extblock.py
+	mkdir -p $(dir $@)
+	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # WHOLE MODULATOR AT ONE CORNER
 run: rtl
