@@ -190,27 +190,4 @@ XMRI AIP RSTI AIN VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=1
 * output common-mode move through Ci1 and starves the input pair at slow during wake-up.
 XMRCP AIP RSTI VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; sets the input common mode within a clock
 XMRCN AIN RSTI VCMI VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; matched to XMRCP
-
-* WIRE AND PLATE LOADS
-* The MIM model has no plate parasitics, so the bottom plates carry 7 % of their capacitor.
-XCPBP0 BP0 VSS cparasitic c=105f ; bottom plate, 7% of 1.5 pF
-XCPBP1 BP1 VSS cparasitic c=105f ; matched to XCPBP0
-XCPBP2 BP2 VSS cparasitic c=105f ; matched to XCPBP0
-XCPBN0 BN0 VSS cparasitic c=105f ; matched to XCPBP0
-XCPBN1 BN1 VSS cparasitic c=105f ; matched to XCPBP0
-XCPBN2 BN2 VSS cparasitic c=105f ; matched to XCPBP0
-XCPTP TP VSS cparasitic c=15f ; top plate and wiring
-XCPTN TN VSS cparasitic c=15f ; matched to XCPTP
-XCPAP AIP VSS cparasitic c=10f ; OTA input wiring
-XCPAN AIN VSS cparasitic c=10f ; matched to XCPAP
-XCPXP X1P VSS cparasitic c=330f ; output wiring to int2 and the summing caps
-XCPXN X1N VSS cparasitic c=330f ; matched to XCPXP
-XCPCM CMC VSS cparasitic c=5f ; CMC wiring
-XCPGP BGP VSS cparasitic c=5f ; boosted gate wiring
-XCPGN BGN VSS cparasitic c=5f ; matched to XCPGP
-XCPCP X1P VSS cparasitic c=110f ; bottom plates of the OTA's compensation capacitors
-XCPCN X1N VSS cparasitic c=110f ; matched to XCPCP
-XCPWP X1P VSS cparasitic c=20f ; OTA output wiring
-XCPWN X1N VSS cparasitic c=20f ; matched to XCPWP
-XCPWC CMC VSS cparasitic c=10f ; OTA CMC wiring
 .ends int1

@@ -36,8 +36,8 @@ proc via {n x y} {
         square via5 $x $y 0.62
         return
     }
-    square m$n $x $y 0.36
-    square m[expr {$n + 1}] $x $y 0.36
+    square m$n $x $y 0.4
+    square m[expr {$n + 1}] $x $y 0.4
     square via$n $x $y 0.26
 }
 
@@ -230,7 +230,10 @@ proc place_mos {row name type w l nf d gate s yab x0} {
 
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 == 0 ? $d : $s}]
-        lappend pins [list $net [expr {$x0 + $i * $pitch}] [expr {$yo - 0.095}] stub $row]
+        set xs [expr {$x0 + $i * $pitch}]
+        lappend pins [list $net $xs [expr {$yo - 0.095}] stub $row]
+        # the narrowest devices have too little metal1 on their contacts
+        if {$w < 0.5} { rect m1 [expr {$xs - 0.15}] [expr {$yab - 0.15}] [expr {$xs + 0.15}] [expr {$yab + 0.2}] }
     }
     return [expr {$x0 + $nf * $pitch}]
 }
@@ -272,8 +275,8 @@ proc place_mos_row {row type yab groups} {
 }
 
 # RESISTORS
-# A long rppd is a chain of straight segments that share their guard rings and are joined
-# on metal2 at alternate ends.
+# A long rppd is a chain of straight segments joined on metal2 at alternate ends. Their
+# guard rings meet through the substrate.
 proc place_chain {row name w l segments a b yb x0} {
     global pins
     set x $x0
@@ -288,14 +291,14 @@ proc place_chain {row name w l segments a b yb x0} {
         set xc [expr {($llx + $urx) / 2.0}]
         set yc [expr {($lly + $ury) / 2.0}]
         if {$k == 0} {
-            set xr [expr {$xc - $half_x + 0.18}]
+            set xr [expr {$xc - 0.55}]
             set yr [expr {$yc - $half_y + 0.18}]
-            square m1 $xr $yr 0.36
             via 1 $xr $yr
             lappend pins [list VSS $xr $yr stub $row]
         }
         lappend centres $xc
-        set x [expr {$llx + 2.0 * ($half_x - 0.18)}]
+        # rings that overlapped left contacts merged into bars, so each segment keeps its own
+        set x [expr {$urx + 0.3}]
     }
     set ytop [expr {$yc + $l / 2.0 + 0.28}]
     set ybot [expr {$yc - $l / 2.0 - 0.28}]
@@ -432,6 +435,23 @@ foreach pin $pins {
     }
 }
 
+# Pins of one net closer than a pad and a space share their pads.
+dict for {key extent} $span {
+    lassign $key row net
+    set ty [dict get $tracks $row $net]
+    set xs {}
+    foreach pin $pins {
+        if {[lindex $pin 4] == $row && [lindex $pin 0] eq $net && [lindex $pin 3] eq "stub"} { lappend xs [lindex $pin 1] }
+    }
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 1.0} {
+            rect m2 [expr {$a - 0.2}] [expr {$ty - 0.2}] [expr {$b + 0.2}] [expr {$ty + 0.2}]
+            rect m3 [expr {$a - 0.2}] [expr {$ty - 0.2}] [expr {$b + 0.2}] [expr {$ty + 0.2}]
+        }
+    }
+}
+
 # TRACKS
 set reach {}
 dict for {key extent} $span {
@@ -444,7 +464,8 @@ dict for {key extent} $span {
         via 3 $tx $ty
         dict lappend reach $net $ty
     }
-    rect m3 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {$hi + 0.15}] [expr {$ty + 0.15}]
+    set hi [expr {max($hi, $lo + 0.6)}]
+    rect m3 [expr {$lo - 0.2}] [expr {$ty - 0.2}] [expr {$hi + 0.2}] [expr {$ty + 0.2}]
 }
 dict for {net tx} $trunk {
     set ys [lsort -real [dict get $reach $net]]
