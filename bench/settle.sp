@@ -15,6 +15,7 @@ VREFPS vrefps 0 {vrefp}
 RREFP vrefps vrefp 50
 VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
+.include cir/bias.spice
 .include bench/bias_lines.inc
 
 * INPUT AT ZERO
