@@ -6,7 +6,7 @@ VVP := build/rtl/darvox_logic.vvp
 
 .PHONY: all rtl layout layout-png run signoff test clean
 
-all: rtl
+all: rtl layout
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -25,6 +25,9 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	mkdir -p $(dir $@)
 	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/int1.gds
+	$(PYTHON_EXE) layout/png.py build/layout/int1.gds doc/img/int1_layout.png
 
 # WHOLE MODULATOR AT ONE CORNER
 run: rtl
