@@ -206,7 +206,59 @@ proc row_nets {row} {
             }
         }
     }
-    return [lsort -unique $nets]
+    return [arrange [lsort -unique $nets]]
+}
+
+# Tracks and trunks keep the two nets of a pair apart with a shared net between them, and
+# give the most sensitive pairs the supplies as neighbours.
+proc side {net} {
+    if {$net eq "D1"} { return 0 }
+    if {$net eq "D2"} { return 2 }
+    if {[regexp {P[0-9]?$} $net]} { return 0 }
+    if {[regexp {N[0-9]?$} $net]} { return 2 }
+    return 1
+}
+
+proc partner {net} {
+    if {$net eq "D1"} { return D2 }
+    return [regsub {P([0-9]?)$} $net {N\1}]
+}
+
+proc arrange {nets} {
+    set first {AIP X1P D1 TP}
+    set quiet {VSS VDD}
+    set plus {}
+    set shared {}
+    foreach net [lsort $nets] {
+        switch [side $net] {
+            0 { lappend plus $net }
+            1 { lappend shared $net }
+        }
+    }
+    set plus [concat [lmap n $first { expr {$n in $plus ? $n : [continue]} }] \
+        [lmap n $plus { expr {$n in $first ? [continue] : $n} }]]
+    set shared [concat [lmap n $quiet { expr {$n in $shared ? $n : [continue]} }] \
+        [lmap n $shared { expr {$n in $quiet ? [continue] : $n} }]]
+    set order {}
+    set rest {}
+    foreach net $plus {
+        set other [expr {[partner $net] in $nets ? [partner $net] : ""}]
+        if {[llength $shared] == 0} {
+            # out of shared nets: the remaining pairs go P side first, then N side
+            lappend order $net
+            if {$other ne ""} { lappend rest $other }
+            continue
+        }
+        lappend order $net [lindex $shared 0]
+        set shared [lrange $shared 1 end]
+        if {$other ne ""} {
+            lappend order $other
+            if {[llength $shared]} { lappend order [lindex $shared 0]; set shared [lrange $shared 1 end] }
+        }
+    }
+    set order [concat $order $rest]
+    foreach net $nets { if {$net ni $order && $net ni $shared} { lappend order $net } }
+    return [concat $order $shared]
 }
 
 # TRANSISTORS
@@ -352,7 +404,9 @@ foreach row $rows {
                 set height [expr {max($height, [lindex $c 1] + 1.2)}]
                 set smallest [expr {min($smallest, [lindex $c 1] + 1.2)}]
             }
-            if {2.2 + $n * 1.0 > $smallest - 2.0} { error "row $index: $n tracks do not fit under its capacitors" }
+            # spread the tracks as far as the smallest capacitor allows
+            set pitch [expr {$n > 1 ? min(2.0, ($smallest - 4.2) / ($n - 1)) : 1.0}]
+            if {$pitch < 1.0} { error "row $index: $n tracks do not fit under its capacitors" }
             set yb [expr {$y - $height}]
             set x 0.0
             foreach c $items {
@@ -360,7 +414,7 @@ foreach row $rows {
                 set x [expr {[place_cap $index $name $side $top $bottom $yb $x] + 4.0}]
             }
             set k 0
-            foreach net $nets { dict set tracks $index $net [expr {$yb + 2.2 + $k * 1.0}]; incr k }
+            foreach net $nets { dict set tracks $index $net [expr {$yb + 2.2 + $k * $pitch}]; incr k }
             set y [expr {$yb - 2.0}]
         }
         res {
@@ -398,13 +452,16 @@ foreach pin $pins {
     lassign $pin net x py kind row
     dict lappend rows_of $net $row
 }
+set long {}
+foreach net [dict keys $rows_of] {
+    if {[llength [lsort -unique [dict get $rows_of $net]]] > 1} { lappend long $net }
+}
+set order [arrange $long]
 set trunk {}
 set k 0
-foreach net [lsort [dict keys $rows_of]] {
-    if {[llength [lsort -unique [dict get $rows_of $net]]] > 1} {
-        dict set trunk $net [expr {-1.5 - $k * 0.8}]
-        incr k
-    }
+foreach net $order {
+    dict set trunk $net [expr {-1.5 - $k * 0.8}]
+    incr k
 }
 
 # PIN CONNECTIONS
