@@ -261,6 +261,24 @@ proc arrange {nets} {
     return [concat $order $shared]
 }
 
+# Channel tracks sit on a 0.8 um pitch; the supplies take two places and a wider track.
+proc supply {net} { return [expr {$net in {VDD VSS}}] }
+
+proc channel {row nets top} {
+    global tracks
+    set k 0
+    foreach net $nets {
+        if {[supply $net]} {
+            dict set tracks $row $net [expr {$top - 0.8 - $k * 0.8}]
+            incr k 2
+        } else {
+            dict set tracks $row $net [expr {$top - 0.4 - $k * 0.8}]
+            incr k
+        }
+    }
+    return $k
+}
+
 # TRANSISTORS
 proc place_mos {row name type w l nf d gate s yab x0} {
     global pins
@@ -428,8 +446,8 @@ foreach row $rows {
             }
             set top [expr {$yb - 0.6}]
             set k 0
-            foreach net $nets { dict set tracks $index $net [expr {$top - 0.4 - $k * 0.8}]; incr k }
-            set y [expr {$top - 0.4 - $n * 0.8}]
+            set k [channel $index $nets $top]
+            set y [expr {$top - 0.4 - $k * 0.8}]
         }
         default {
             set tall 0.0
@@ -438,8 +456,8 @@ foreach row $rows {
             place_mos_row $index $kind $yab $items
             set top [expr {$yab - 2.0}]
             set k 0
-            foreach net $nets { dict set tracks $index $net [expr {$top - 0.4 - $k * 0.8}]; incr k }
-            set y [expr {$top - 0.4 - $n * 0.8}]
+            set k [channel $index $nets $top]
+            set y [expr {$top - 0.4 - $k * 0.8}]
         }
     }
     incr index
@@ -457,11 +475,15 @@ foreach net [dict keys $rows_of] {
     if {[llength [lsort -unique [dict get $rows_of $net]]] > 1} { lappend long $net }
 }
 set order [arrange $long]
+# The supply trunks are 3 um wide and come first.
+set order [concat {VDD VSS} [lmap n $order { expr {[supply $n] ? [continue] : $n} }]]
 set trunk {}
-set k 0
+set edge -1.0
 foreach net $order {
-    dict set trunk $net [expr {-1.5 - $k * 0.8}]
-    incr k
+    set width [expr {[supply $net] ? 3.0 : 0.3}]
+    set gap [expr {[supply $net] ? 0.8 : 0.5}]
+    dict set trunk $net [expr {$edge - $gap - $width / 2.0}]
+    set edge [expr {$edge - $gap - $width}]
 }
 
 # PIN CONNECTIONS
@@ -515,18 +537,25 @@ dict for {key extent} $span {
     lassign $key row net
     lassign $extent lo hi
     set ty [dict get $tracks $row $net]
+    set half [expr {[supply $net] && [lindex $rows $row 0] ne "cap" ? 0.6 : 0.2}]
     if {[dict exists $trunk $net]} {
         set tx [dict get $trunk $net]
-        set lo [expr {min($lo, $tx)}]
-        via 3 $tx $ty
+        if {[supply $net]} {
+            set lo [expr {min($lo, $tx - 1.5)}]
+            foreach dx {-1.05 -0.35 0.35 1.05} { via 3 [expr {$tx + $dx}] $ty }
+        } else {
+            set lo [expr {min($lo, $tx)}]
+            via 3 $tx $ty
+        }
         dict lappend reach $net $ty
     }
     set hi [expr {max($hi, $lo + 0.6)}]
-    rect m3 [expr {$lo - 0.2}] [expr {$ty - 0.2}] [expr {$hi + 0.2}] [expr {$ty + 0.2}]
+    rect m3 [expr {$lo - 0.2}] [expr {$ty - $half}] [expr {$hi + 0.2}] [expr {$ty + $half}]
 }
 dict for {net tx} $trunk {
     set ys [lsort -real [dict get $reach $net]]
-    rect m4 [expr {$tx - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$tx + 0.15}] [expr {[lindex $ys end] + 0.15}]
+    set half [expr {[supply $net] ? 1.5 : 0.15}]
+    rect m4 [expr {$tx - $half}] [expr {[lindex $ys 0] - 0.6}] [expr {$tx + $half}] [expr {[lindex $ys end] + 0.6}]
 }
 
 # PORTS
@@ -534,7 +563,7 @@ dict for {net tx} $trunk {
 # P2EB drive nothing inside int1 and get a labelled stub of their own.
 set ports {VDD VSS PD VBN VBP VCMI VCM VREFP VREFN INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB
     SEL0 SEL1 SEL2 RSTI X1P X1N}
-set spare [expr {-1.5 - [dict size $trunk] * 0.8 - 2.0}]
+set spare [expr {$edge - 2.0}]
 set order 1
 foreach net [concat $ports {BP0 CMC}] {
     if {[dict exists $trunk $net]} {
