@@ -194,6 +194,7 @@ proc row_nets {row} {
     switch -- $kind {
         cap {
             foreach c $items { lappend nets [lindex $c 2] [lindex $c 3] }
+            return [mirror [lsort -unique $nets]]
         }
         res {
             lappend nets VSS
@@ -277,6 +278,23 @@ proc channel {row nets top} {
         }
     }
     return $k
+}
+
+# Under a capacitor row there are few shared nets, so its tracks are mirrored about them
+# and every net of the P side sees the same neighbours as its partner.
+proc mirror {nets} {
+    set plus {}
+    set shared {}
+    foreach net [arrange $nets] {
+        switch [side $net] {
+            0 { lappend plus $net }
+            1 { lappend shared $net }
+        }
+    }
+    set minus [lmap n $plus { expr {[partner $n] in $nets ? [partner $n] : [continue]} }]
+    set order [concat [lreverse $plus] $shared $minus]
+    foreach net $nets { if {$net ni $order} { lappend order $net } }
+    return $order
 }
 
 # TRANSISTORS
@@ -474,9 +492,9 @@ set long {}
 foreach net [dict keys $rows_of] {
     if {[llength [lsort -unique [dict get $rows_of $net]]] > 1} { lappend long $net }
 }
-set order [arrange $long]
+set order [arrange [lmap n $long { expr {[supply $n] ? [continue] : $n} }]]
 # The supply trunks are 3 um wide and come first.
-set order [concat {VDD VSS} [lmap n $order { expr {[supply $n] ? [continue] : $n} }]]
+set order [concat {VDD VSS} $order]
 set trunk {}
 set edge -1.0
 foreach net $order {
