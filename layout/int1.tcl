@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
-# INT1_GDS names the output (default build/layout/int1.gds).
-
 set out build/layout/int1.gds
 if {[info exists env(INT1_GDS)]} { set out $env(INT1_GDS) }
 file mkdir [file dirname $out]
@@ -28,7 +24,7 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# via n joins metal n to metal n+1; via5 is TopVia1 up to TopMetal1 (metal6)
+# via n joins metal n and metal n+1, and via5 is TopVia1 up to TopMetal1 (metal6)
 proc via {n x y} {
     if {$n == 5} {
         square m5 $x $y 0.7
@@ -245,7 +241,7 @@ proc arrange {nets} {
     foreach net $plus {
         set other [expr {[partner $net] in $nets ? [partner $net] : ""}]
         if {[llength $shared] == 0} {
-            # out of shared nets: the remaining pairs go P side first, then N side
+            # out of shared nets, so the remaining pairs go P side first and N side last
             lappend order $net
             if {$other ne ""} { lappend rest $other }
             continue
@@ -262,7 +258,7 @@ proc arrange {nets} {
     return [concat $order $shared]
 }
 
-# Channel tracks sit on a 0.8 um pitch; the supplies take two places and a wider track.
+# Channel tracks sit on a 0.8 um pitch. The supplies take two places and a wider track.
 proc supply {net} { return [expr {$net in {VDD VSS}}] }
 
 proc channel {row nets top} {
