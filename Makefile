@@ -6,9 +6,9 @@ VVP := build/rtl/darvox_logic.vvp
 MODEL := build/model/obj/model_record
 MODEL_SOURCES := model/model_record.sv model/darvox_model.sv $(RTL)
 
-.PHONY: all rtl model weights run signoff test clean crossings range
+.PHONY: all rtl model weights layout layout-png run signoff test clean crossings range
 
-all: rtl model
+all: rtl model layout
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -27,6 +27,20 @@ $(MODEL): $(MODEL_SOURCES)
 
 weights: model
 	tclsh tcl/weights.tcl
+
+# FIRST INTEGRATOR LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/extblock.py
+	mkdir -p $(dir $@)
+	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/int1.gds
+	$(PYTHON_EXE) layout/png.py build/layout/int1.gds doc/img/int1_layout.png
 
 # WHOLE MODULATOR AT ONE CORNER
 run: rtl
