@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before design work started, by reviewers who
 worked concrete cases through it. Each finding below has a failing case, a fix and the run that
 covers it. A second set of cases (S1 to S3) came from a later reading of the plan; nothing in it
-was simulated before it was entered here.
+was simulated before it was entered here. The cases D1 to D7 came from a review of the first
+transistor cut, with block runs made to test them.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +107,64 @@ was simulated before it was entered here.
      - serious
      - pd.current_ua is the VDD current plus the magnitudes of the VREFP, VREFN and VCM currents.
      - ``pd`` bench; ``quant`` bench prints the ladder current with PD high.
+   * - D1
+     - Block testbenches biased OTA1, OTA2 and the sampler from ideal 10 uA sources, while the
+       bias cell gives about 6.6 uA a unit at slow and 15 uA at fast. Settling at slow read
+       55.2 ns instead of 62.4 ns, and OTA1's gain at 0.6 V swing at fast 49.7 dB instead of
+       41.6 dB.
+     - serious
+     - Every block testbench takes VBN, VBP and VCMI from the bias cell (bench/bias_lines.inc)
+       with the gate load of the consumers it leaves out. OTA1's current was not raised, since
+       the extracted settling at slow keeps its margin.
+     - ``settle``, ``offset``, ``ota1``, ``ota2``, ``sampler`` and ``noise`` benches, and the
+       extracted ``settling_extracted`` row.
+   * - D2
+     - A loop run took about 14 CPU minutes against 5, and CI 47 to 62 minutes on 8 cores
+       before any extracted netlist.
+     - serious
+     - Not fixed. The time goes into device loads at 20 to 40 ps steps around each edge, which
+       ngspice's lowered truncation tolerance for XSPICE circuits sets. Raising it to 15 cut a
+       run at tt to about 4 minutes with the same figures, but broke the loop at slow, so the
+       decks keep their settings. The planted summing-plate fault now reruns the short static
+       quantiser row instead of three loop runs.
+     - ``loop_cpu_time`` in signoff/pending; doc/notes/loop-cpu-time.md.
+   * - D3
+     - The loop testbench took the state peaks as maxima of the continuous waveform, 0.90 FS for
+       x1 at +-0.5 FS against 0.33 FS in an ideal loop.
+     - moderate
+     - x1 and x2 are sampled at the end of every PH2 for the peaks, and the continuous
+       excursion and the headroom to the rails are printed apart.
+     - ``loop`` bench.
+   * - D4
+     - The common-mode margin came from the PH2 network only, while the loop gain is higher in
+       PH1.
+     - moderate
+     - cm_pm_deg is the worse of the PH1 and PH2 networks for both OTAs.
+     - ``ota1`` and ``ota2`` benches (rows ``ota1_cm_stability``, ``ota2_cm_stability``).
+   * - D5
+     - The sampler testbench swept only +-0.5 FS.
+     - moderate
+     - The sweep covers +-0.85 FS and prints the switch resistance at five levels.
+     - ``sampler`` bench (row ``sampler_tracking``).
+   * - D6
+     - The flow's constraints took the quantiser code 1.5 ns after the PH1E pin edge instead of
+       about 2.0 ns at slow, and the co-simulation's 0.6 ns logic delay was shorter than the
+       routed path.
+     - moderate
+     - The input delay is the strobe delay (1.24 ns) plus the latch delay (0.74 ns) at slow, and
+       the bridges and the co-simulation take 1.12 ns, the routed therm-to-sel path at slow
+       with its 5% derate, which the flow testbench now prints.
+     - ``dwa_flow`` bench (rows ``dwa_slack_slow``, ``dwa_slack_fast``) and the loop runs.
+   * - D7
+     - The SQNDR budget took the linear NTF at -2 dBFS, where the quantiser overloads.
+     - serious
+     - The noise was estimated before drawing. OTA1's flicker noise is 19 times its budget line,
+       so the estimate is 84 dB with any weights, and chopper stabilisation of OTA1's first
+       stage is planned, with its own review. Without the flicker noise the white noise leaves
+       1.9 dB with a1 = 1.2 and a2 = 0.6 (0.4 dB with today's weights), so Cs, Ci1 and the
+       compensation were drawn as they are.
+     - ``noise`` bench, ``make weights`` (doc/notes/weights-ideal.md) and
+       doc/notes/noise-estimate.md; the ``sqndr`` row stays pending.
 
 Not a fault: the CPU time of the loop run. Each DC input is a run of its own, so the three inputs
 run in parallel.
