@@ -23,7 +23,7 @@ is SystemVerilog that runs in the loop through ngspice's d_cosim.
 
 ## Results
 
-The last sign-off run (`bash .ci/run` on a clean clone of commit 6d0d1b1) drew int1 in Magic
+The last sign-off run (`bash .ci/run` on a clean clone of commit a8e77de) drew int1 in Magic
 with zero DRC errors and an LVS match (`signoff run signoff/int1.toml`: SIGNOFF PASS, area
 125,185 um2, extracted settling at slow 66.3 ns against 70 ns, the planted layout fault caught
 by LVS). On the macro (`signoff run signoff/darvox.toml`) that run failed function at fast and
