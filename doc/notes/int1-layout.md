@@ -43,10 +43,8 @@ Every port of int1 is labelled on its trunk (or its only track) in the top cell,
 | settling_extracted at slow | 66.3 ns (at most 70) | same run, and `signoff sim signoff/darvox.toml settle --corner slow`, extracted |
 | settle.time_ns at slow, schematic with estimated loads | 62.3 ns | `signoff sim signoff/darvox.toml settle --corner slow`, commit 8902062 |
 | offset.vos_mv at tt, 30 samples, 3 sigma, schematic | -3.33 mV | `signoff sim signoff/darvox.toml offset --corner tt --samples 30`, commit 02aaf5b |
-| offset.vos_mv at tt, 30 samples, 3 sigma, extracted | -4.33 mV (within +-6) | same command, commit 5d4a15f |
+| offset.vos_mv, 30 samples, 3 sigma, extracted | tt -4.33 mV, slow -4.66 mV, fast -4.22 mV (within +-6) | same command at each corner, commit 5d4a15f |
 | loop at tt, DC -0.5 FS, extracted int1 | code error 0.0019 FS, 1.054 mW, READY at 4.46 us | `signoff sim signoff/darvox.toml loop --corner tt --at dc_fs=-0.5`, commit 5d4a15f |
-
-The offset was not run at slow and fast with the bias cell: those runs were stopped unfinished.
 
 The planted fault tests/faults/cu_unit_wrong_side.patch (one P unit of Cu0 marked as an N unit) is caught by LVS in the same sign-off run.
 
