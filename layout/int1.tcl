@@ -180,7 +180,7 @@ lappend rows [list cap {
     {XCCP0 23.09 ZP X1P} {XCCP1 23.09 ZP X1P} {XCCN0 23.09 ZN X1N} {XCCN1 23.09 ZN X1N}
     {XCR1 13 D1 MID} {XCR2 13 D2 MID} {XCSP 11.55 CMC X1P} {XCSN 11.55 CMC X1N}}]
 lappend rows [list cap {
-    {XCCR 25.82 CMREF VDD} {XCBP 16.33 BHP BLP} {XCBN 16.33 BHN BLN}
+    {XCCR 25.82 CMREF VDD} {XCBP 23.09 BHP BLP} {XCBN 23.09 BHN BLN}
     {XCRP 16.33 RBP RAP} {XCRN 16.33 RBN RAN}}]
 
 # NETS OF EACH ROW
@@ -236,21 +236,31 @@ proc arrange {nets} {
         [lmap n $plus { expr {$n in $first ? [continue] : $n} }]]
     set shared [concat [lmap n $quiet { expr {$n in $shared ? $n : [continue]} }] \
         [lmap n $shared { expr {$n in $quiet ? [continue] : $n} }]]
+    # CMC senses the common mode of X1P and X1N through equal capacitors, so its track runs
+    # between the two and beside neither alone; a coupling to one side turns the differential
+    # swing into a common-mode error.
+    set sense [expr {"X1P" in $plus && "X1N" in $nets && "CMC" in $shared}]
     set order {}
     set rest {}
     foreach net $plus {
         set other [expr {[partner $net] in $nets ? [partner $net] : ""}]
-        if {[llength $shared] == 0} {
+        set pool [expr {$sense ? [lsearch -all -inline -not -exact $shared CMC] : $shared}]
+        set pick [expr {$sense && $net eq "X1P" ? "CMC" : [lindex $pool 0]}]
+        if {$pick eq ""} {
             # out of shared nets, so the remaining pairs go P side first and N side last
             lappend order $net
             if {$other ne ""} { lappend rest $other }
             continue
         }
-        lappend order $net [lindex $shared 0]
-        set shared [lrange $shared 1 end]
+        lappend order $net $pick
+        set shared [lsearch -all -inline -not -exact $shared $pick]
         if {$other ne ""} {
             lappend order $other
-            if {[llength $shared]} { lappend order [lindex $shared 0]; set shared [lrange $shared 1 end] }
+            set pool [expr {$sense ? [lsearch -all -inline -not -exact $shared CMC] : $shared}]
+            if {[llength $pool]} {
+                lappend order [lindex $pool 0]
+                set shared [lsearch -all -inline -not -exact $shared [lindex $pool 0]]
+            }
         }
     }
     set order [concat $order $rest]
@@ -288,7 +298,13 @@ proc mirror {nets} {
         }
     }
     set minus [lmap n $plus { expr {[partner $n] in $nets ? [partner $n] : [continue]} }]
-    set order [concat [lreverse $plus] $shared $minus]
+    if {"CMC" in $shared && "X1P" in $plus && "X1N" in $minus} {
+        # CMC alone at the centre, between X1P and X1N; the other shared nets go outside
+        set others [lsearch -all -inline -not -exact $shared CMC]
+        set order [concat $others [lreverse $plus] CMC $minus]
+    } else {
+        set order [concat [lreverse $plus] $shared $minus]
+    }
     foreach net $nets { if {$net ni $order} { lappend order $net } }
     return $order
 }
