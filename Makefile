@@ -2,20 +2,26 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 
 RTL := rtl/darvox_logic.sv
-VVP := build/rtl/darvox_logic.vvp
+GATES := build/rtl/darvox_logic_gates.spice
 MODEL := build/model/obj/model_record
 MODEL_SOURCES := model/model_record.sv model/darvox_model.sv $(RTL)
 
-.PHONY: all rtl model weights layout layout-png run signoff test clean crossings range
+.PHONY: all rtl gates model weights layout layout-png run signoff test clean crossings range
 
 all: rtl model layout
 
-# LOGIC FOR D_COSIM
-rtl: $(VVP)
+# LOGIC
+# The logic as XSPICE gates for the whole-macro decks. The committed
+# cir/darvox_logic_gates.spice is its copy, which `make gates` renews and signoff's rebuilt
+# check compares.
+rtl: $(GATES)
 
-$(VVP): $(RTL)
+$(GATES): $(RTL) tcl/logic_gates.tcl
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	tclsh tcl/logic_gates.tcl $@
+
+gates: $(GATES)
+	cp $(GATES) cir/darvox_logic_gates.spice
 
 # LOOP MODEL
 model: $(MODEL)
@@ -43,19 +49,19 @@ layout-png: build/layout/int1.gds
 	$(PYTHON_EXE) layout/png.py build/layout/int1.gds doc/img/int1_layout.png
 
 # WHOLE MODULATOR AT ONE CORNER
-run: rtl
+run: rtl layout
 	$(SIGNOFF) sim signoff/darvox.toml loop --corner $(CORNER)
 
 # CROSSINGS OF THE RANGES AND INPUT RANGE
 # Outside CI. Each runs signoff sim on crossings/darvox.toml, three runs at a time, and writes a note.
-crossings: rtl
+crossings: rtl layout
 	tclsh crossings/run.tcl crossings
 
-range: rtl
+range: rtl layout
 	tclsh crossings/run.tcl range
 
 # SIGN-OFF AND TESTS
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run signoff/darvox.toml
 
 test: rtl

@@ -5,13 +5,6 @@ Darvox whole macro, DC input, from power-down to 128 clocks after READY
 
 .param tstop={tpd + 158*period}
 
-* SIMULATION
-* The whole-macro runs use reltol=1e-3, ten times the blocks' 1e-4. Gear and a 1 ns step limit
-* keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus co-simulation
-* never sees time run backwards.
-.option method=gear reltol=1e-3
-.tran 1n {tstop}
-
 .control
 save v(dcfs) v(dout0) v(dout1) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd) v(refp_src) v(refn_src) v(vcm_src)
 run

@@ -10,13 +10,6 @@ Darvox whole macro, +1.0 FS overload after READY, then 0 FS and recovery
 .param tstep={tpd + 58*period}
 .param tstop={tpd + 160*period}
 
-* SIMULATION
-* The whole-macro runs use reltol=1e-3, ten times the blocks' 1e-4. Gear and a 1 ns step limit
-* keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus co-simulation
-* never sees time run backwards.
-.option method=gear reltol=1e-3
-.tran 1n {tstop}
-
 .control
 save v(dcfs) v(stepfs) v(tstepv) v(dout0) v(dout1) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd)
 run

@@ -9,13 +9,6 @@ Darvox power-down current, entered from a running loop
 
 .include cir/darvox.spice
 
-* SIMULATION
-* The whole-macro runs use reltol=1e-3, ten times the blocks' 1e-4. Gear and a 1 ns step limit
-* keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus co-simulation
-* never sees time run backwards.
-.option method=gear reltol=1e-3
-.tran 1n {tstop}
-
 .control
 save v(ready) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 run

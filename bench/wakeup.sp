@@ -11,13 +11,6 @@ xwbp vbp_ref 0 cparasitic c=1p
 
 .include cir/darvox.spice
 
-* SIMULATION
-* The whole-macro runs use reltol=1e-3, ten times the blocks' 1e-4. Gear and a 1 ns step limit
-* keep a rejected step shorter than the logic's 1 ns time unit, so the Icarus co-simulation
-* never sees time run backwards.
-.option method=gear reltol=1e-3
-.tran 1n {tstop}
-
 .control
 save v(ready) v(xdut.imon) v(imon_ref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run

@@ -23,6 +23,22 @@ Schematic of int1 with estimated wire loads, from `signoff sim signoff/darvox.to
 
 The limit is 200 ohm at slow. These runs replace the first-cut figures (dr_ohm of 13.7, 28.3 and 7.6 ohm), which came from ideal 10 uA bias lines, a 0.3 V source for VCMI and a ramp that began at -0.5 FS. That bench measured from 15 ns into its ramp, so its window ran from -0.25 to +0.5 FS only. The resistance rises steadily with the input, because the switch body stays at VSS and its threshold rises with the source.
 
+## Extracted
+
+With int1 drawn, the boot capacitors first read 433 to 844 ohm at slow (dr_ohm 411 ohm), because
+the drawn gate line and boosted plate carry about 95 fF of wiring that the schematic does not
+have. The boot capacitors are now 0.8 pF (doc/notes/extracted-run-regressions.md). Extracted
+int1, `signoff sim signoff/darvox.toml sampler --corner CORNER` at each corner:
+
+| Input level (FS) | tt (ohm) | slow (ohm) | fast (ohm) |
+|---|---|---|---|
+| -0.85 | 206.3 | 283.8 | 188.6 |
+| -0.5 | 216.2 | 304.6 | 194.2 |
+| 0 | 231.2 | 337.3 | 202.5 |
+| +0.5 | 247.7 | 374.2 | 211.5 |
+| +0.85 | 260.1 | 403.2 | 218.1 |
+| sampler.dr_ohm | 53.7 | 119.3 | 29.6 |
+
 ## What was not run
 
 - Mismatch was not sampled, and the crossings of the corners were not run.
