@@ -60,3 +60,10 @@ The extracted settling at slow leaves 3.7 ns of the 70 ns, so OTA1 was not chang
 - A gate stub and the first drain of a diode-connected device or a dummy land 0.6 um apart on the same track, which gave metal2 spacing and metal3 notch errors. Pins of one net closer than 1 um now share their pads.
 - Minimum-area errors came from the contacts of the 0.3 um devices (metal1), single-pin tracks (metal3) and 0.36 um via pads (metal4). The narrow devices get extra metal1, tracks are at least 1 um long and every via pad is 0.4 um.
 - The analog configuration first failed its settling row because the bias cell, listed as a cell without a layout, was counted as undrawn. The settling testbench now includes the bias schematic itself, and signoff/int1.toml lists only int1 and ota1_core.
+- The first drawn boot circuit put about 95 fF of wiring on the gate line and boosted plate of
+  each 0.4 pF boot capacitor, so the switch resistance doubled at slow (sampler_tracking 411 ohm
+  against 200). The boot capacitors are now 0.8 pF (doc/notes/extracted-run-regressions.md).
+- The CMFB sense node CMC ran beside X1P in some channels and beside X1N in others (38 fF
+  against 24 fF), and the common mode of x1 moved by about 45 mV a volt of differential swing,
+  which failed the wake-up row. The track order now keeps CMC between X1P and X1N wherever both
+  run (58.8 fF and 60.8 fF).

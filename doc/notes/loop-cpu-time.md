@@ -58,8 +58,35 @@ testbench now reads them at a solved breakpoint.
 
 At slow every setting with a raised trtol drives both integrators into the rails and the mean code
 far from the input, while the committed settings met the row at slow (0.002 FS in the last
-sign-off run). The looser truncation error changes the outcome at the slow corner, not only its
-accuracy, so the committed decks keep gear, reltol = 1e-3 and the 1 ns limit, and a loop run still
-takes about 11 to 12 CPU minutes at typical. Why the slow corner is so sensitive (a comparator or
-a DAC edge near its timing limit at ss, 1.08 V, -20 C is the likely place) is still open, and a run
-of the new decks at slow with the committed settings did not finish in the time available.
+sign-off run). The cause was not the truncation error but the co-simulation: a looser tolerance
+rejects more steps, and d_cosim drops a logic output scheduled in a rejected step, so SEL stuck
+against the code and the loop ran away (doc/notes/loop-cosim-lost-events.md). The same happened
+with the committed settings once int1 was extracted, at fast and -0.5 FS.
+
+## Logic as ngspice gates
+
+The whole-macro decks now simulate the logic as ngspice's own event-driven gates, which follow a
+rejected step back, so the 1 ns step limit has no purpose left. bench/macro_stimulus.inc sets
+gear, reltol = 1e-3, KLU and an 8 ns step limit, and signoff/darvox.toml sets xtrtol = 7,
+ngspice's default truncation tolerance for an analog circuit. With the extracted int1 a run has
+2,443 equations, against about 1,500 with the schematic.
+
+| Attempt (extracted int1, whole run) | Corner, input | CPU (s) | Time points | Iterations | Code error (FS) |
+|---|---|---|---|---|---|
+| 1. Icarus logic, committed settings (trtol 1, 1 ns) | fast, -0.5 FS | 1,146 | | | 0.382 (SEL stuck) |
+| 2. XSPICE gates, xtrtol 7, 8 ns, KLU | slow, +0.5 FS | 486 | 41,831 | 161,358 | 0.000012 |
+| 3. XSPICE gates, xtrtol 15, 8 ns, KLU | slow, +0.5 FS | 378 | 32,494 | 130,809 | 0.000091 |
+| 2 (signoff sim) | fast, -0.5 FS | 458 | | | 0.0019 |
+| 2 (signoff sim) | slow, +0.5 FS | 458 | | | 0.000012 |
+
+Attempts 2 and 3 are signoff's generated deck with `rusage all`, run directly in ngspice on a
+machine that ran five other simulations. Both give the same state peaks (x1 0.455 FS, x2
+0.449 FS) and power (0.6266 mW). About 3.9 Newton iterations a time point at about 3 ms each:
+the phase edges, not the step limit, set the time points (about 260 a clock against the 20 that
+the 8 ns limit alone would take).
+
+The decks keep xtrtol = 7: a tolerance looser than ngspice's default would buy another fifth of
+the time, and the budget of 5 CPU minutes a run is still not met (about 8 minutes at slow). It
+stays on the pending list with this figure. What is left is the cost of one iteration with the
+extracted core (the PSP devices' internal nodes and about 1,900 coupling capacitors), and the
+points that each phase edge takes.
