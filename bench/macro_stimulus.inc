@@ -1,6 +1,7 @@
 * TIMING
 * PD falls in PH2 while CLK is low. A release that coincides with a CLK edge lost SEL events
-* in the Icarus co-simulation, while the logic itself handles any release time.
+* in the Icarus co-simulation that the decks used before the gate netlist; the logic itself
+* handles any release time.
 .param period=162.76n
 .param tpd={10n + 2*period + 100n}
 .csparam period={period} release={tpd}

@@ -122,11 +122,13 @@ transistor cut, with block runs made to test them.
      - A loop run took about 14 CPU minutes against 5, and CI 47 to 62 minutes on 8 cores
        before any extracted netlist.
      - serious
-     - Not fixed. The time goes into device loads at 20 to 40 ps steps around each edge, which
-       ngspice's lowered truncation tolerance for XSPICE circuits sets. Raising it to 15 cut a
-       run at tt to about 4 minutes with the same figures, but broke the loop at slow, so the
-       decks keep their settings. The planted summing-plate fault now reruns the short static
-       quantiser row instead of three loop runs.
+     - Partly fixed. The truncation-error rejections came from the XSPICE logic, for which
+       ngspice cuts trtol to 1, and raising it had broken the loop at slow because the Icarus
+       co-simulation dropped SEL changes in rejected steps. The logic now runs as ngspice's own
+       gates, generated from the RTL, and the decks take xtrtol 7, an 8 ns step limit and KLU:
+       about 7.6 CPU minutes a run with the extracted int1, against 19 before (three attempts
+       recorded). The planted summing-plate fault reruns the short static quantiser row
+       instead of three loop runs.
      - ``loop_cpu_time`` in signoff/pending; doc/notes/loop-cpu-time.md.
    * - D3
      - The loop testbench took the state peaks as maxima of the continuous waveform, 0.90 FS for
@@ -152,8 +154,9 @@ transistor cut, with block runs made to test them.
        routed path.
      - moderate
      - The input delay is the strobe delay (1.24 ns) plus the latch delay (0.74 ns) at slow, and
-       the bridges and the co-simulation take 1.12 ns, the routed therm-to-sel path at slow
-       with its 5% derate, which the flow testbench now prints.
+       the bridges and the logic take at least 1.12 ns (0.72 ns lumped at the gates' outputs,
+       then a kit buffer cell), the routed therm-to-sel path at slow with its 5% derate, which
+       the flow testbench now prints.
      - ``dwa_flow`` bench (rows ``dwa_slack_slow``, ``dwa_slack_fast``) and the loop runs.
    * - D7
      - The SQNDR budget took the linear NTF at -2 dBFS, where the quantiser overloads.

@@ -6,7 +6,8 @@ It is a second-order, 4-level CIFF switched-capacitor delta-sigma modulator cloc
 capacitors with the input sampler and is linearised by data-weighted averaging (DWA). The
 accelerator gates the macro off between listening windows, so power-down and a bounded wake-up
 belong to the macro. Every analog block is hand-written SPICE on sg13_lv devices, and the logic
-is SystemVerilog that runs in the loop through ngspice's d_cosim.
+is SystemVerilog, which runs in the whole-macro simulations as ngspice's own gates that Yosys
+synthesises from it.
 
 ```
  INP/INN --+---------------------------------------------------+ 0.25 pF (u)
@@ -43,7 +44,7 @@ doc/notes/noise-estimate.md. Only a last line of `SIGNOFF PASS` is signed off.
 | bias | cir/bias.spice | constant-gm core with rppd, start-up, PD gating, VCMI, core-current probe |
 | phases | cir/phases.spice | PD-gated phase buffers, logic clock and comparator strobe |
 | logic | rtl/darvox_logic.sv | DWA pointer and SEL, wake-up sequencer, DOUT register |
-| top | cir/darvox.spice | the blocks, the wire estimates and the logic through d_cosim |
+| top | cir/darvox.spice | the blocks, the wire estimates, and the logic as XSPICE gates (cir/darvox_logic_gates.spice, generated from the RTL by tcl/logic_gates.tcl with Yosys; primitives in cir/logic_primitives.spice) behind kit buffer cells |
 | loop model | model/darvox_model.sv | the loop's equations in real numbers around the logic itself, built with Verilator (so far ideal blocks, dither, DAC mismatch and white input noise) |
 
 The macro pins are VDD, VSS, INP, INN, VREFP (0.9 V), VREFN (0.3 V), VCM (0.6 V), CLK, PH1,
@@ -58,7 +59,7 @@ The project needs these tools, as installed on the chip machine image:
 - `signoff`, the project's sign-off. It runs every bench at the corners and mismatch samples of
   the locked limits and holds each figure to them. Only a last line of `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
-- ngspice 45 with d_cosim and its Icarus library (ivlng), Icarus Verilog 13, Verilator 5, Magic,
+- ngspice 45 with its XSPICE digital models, Yosys with read_slang, Icarus Verilog 13, Verilator 5, Magic,
   the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`,
   a Python with the klayout module at `$PYTHON_EXE` (it adds a layer that Magic leaves out of
   the rppd cells, and draws the layout picture), and tclsh with tcllib.
@@ -69,9 +70,10 @@ The project needs these tools, as installed on the chip machine image:
 make run         # the whole modulator at typical: mean codes and power for DC inputs 0 and +-0.5 FS
 make test        # the project's own tests
 make layout      # the first integrator's GDS in build/layout
+make gates       # renews the committed gate netlist of the logic from the RTL
 make weights     # the loop model over feedforward weights at -2 dBFS (doc/notes/weights-ideal.md)
 make crossings   # every bench at the crossings of the ranges, outside CI (doc/notes/crossings.md)
-make range       # the loop at +-0.79 FS and the overload recovery, outside CI
+make range       # the loop at +-0.79 FS and the overload recovery, outside CI (doc/notes/loop-input-range.md)
 ```
 
 `make run CORNER=slow` picks another corner. `bash .ci/run` builds everything, runs
