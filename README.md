@@ -24,15 +24,51 @@ synthesises from it.
 
 ## Results
 
-The last sign-off run (`bash .ci/run` on a clean clone of commit a8e77de) drew int1 in Magic
-with zero DRC errors and an LVS match (`signoff run signoff/int1.toml`: SIGNOFF PASS, area
-125,185 um2, extracted settling at slow 66.3 ns against 70 ns, the planted layout fault caught
-by LVS). On the macro (`signoff run signoff/darvox.toml`) that run failed function at fast and
--0.5 FS (0.382 FS), wakeup (19.59 us) and sampler_tracking (411 ohm at slow), all three with the
-extracted int1 in place, besides the rows that wait for the model and the comparator offset
-rows. Each is listed in signoff/pending with its figure. Block figures on the schematic, with
-the runs that made them, are in doc/notes/, and the noise estimate before drawing is in
-doc/notes/noise-estimate.md. Only a last line of `SIGNOFF PASS` is signed off.
+Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit 0561bcb with an
+empty HOME, which passed in 1,774 s on 8 cores. The commits after it change only the pending
+list and the documents. int1 is simulated as its extracted layout (Magic, capacitance only) in
+every bench of both configurations; every other block is its schematic with estimated wire
+loads, and the logic runs as ngspice gates generated from the RTL. signoff's table reads
+"met on the schematic" for these rows; int1 in them is its extraction, as the layout key in
+signoff/darvox.toml sets.
+
+`signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 125,185,
+int1.wiring_fF 3,837, the planted layout fault (one Cu unit on the other side's nets) caught by
+LVS.
+
+`signoff run signoff/darvox.toml`: SIGNOFF OPEN, 21 of 27 rows met; the six others are on the
+pending list. Only a last line of `SIGNOFF PASS` is signed off.
+
+| Row | Limit | Figure | Where | int1 | Status |
+|---|---|---|---|---|---|
+| settling_extracted (int1.toml) | at most 70 ns | 65.5 ns | slow | extracted | met |
+| function_tt | at most 0.02 FS | 0.0018 FS | tt, -0.5 FS | extracted | met |
+| function | at most 0.02 FS | 0.0019 FS | slow, 0 FS (fast -0.5 FS: 0.0019) | extracted | met |
+| power | at most 1.6 mW | 1.056 mW | tt (fast 1.734 mW, slow 0.629 mW, no row) | extracted | met |
+| pd_current | at most 1 uA | 0.50 uA | fast | extracted | met |
+| wakeup | at most 5 us | 4.46 us | all three corners | extracted | met |
+| settling | at most 70 ns | 65.5 ns | slow | extracted | met |
+| offset | within +-6 mV, 3 sigma | -4.38 mV | slow, 30 samples | extracted | met |
+| ota1_stability | at least 60 deg | 66.4 deg | fast | OTA1 schematic | met |
+| ota1_cm_stability | at least 45 deg | 90.3 deg | slow | OTA1 schematic | met |
+| ota2_stability | at least 60 deg | 80.5 deg | fast | | met |
+| ota2_cm_stability | at least 45 deg | 98.9 deg | fast | | met |
+| startup | at most 1% | 0% | tt | | met |
+| dwa_bench, dwa_reset | 0 failures, 0 unknowns | 0, 0 | Icarus | | met |
+| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.203 ns, 0.021 ns | flow | | met |
+| dwa_route | 0 violations | 0 | flow | | met |
+| quantizer_static | 0 wrong codes | 0 | tt | | met |
+| sampler_tracking | at most 200 ohm | 119.3 ohm | slow | extracted | met |
+| strobe_order, phase_overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, tt | | met |
+| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 20.9, -39.3, -26.5 mV | tt, 30 samples | | missed, pending |
+| agreement, sqndr, thd and the stretch rows | | not measured | | | the model is not built, pending |
+
+The planted faults pointer_no_wrap (logic) and summing_plates_held (quantiser) were caught.
+The crossings of the ranges (doc/notes/crossings.md) and the loop at +-0.79 FS with the overload
+recovery (doc/notes/loop-input-range.md) are recorded runs outside CI. A loop run takes about
+8.5 to 10.5 minutes of one core in CI (doc/notes/loop-cpu-time.md), against a budget of 5.
+Block figures, with the runs that made them, are in doc/notes/, and the noise estimate before
+drawing is in doc/notes/noise-estimate.md.
 
 ## Blocks
 

@@ -36,11 +36,12 @@ Every port of int1 is labelled on its trunk (or its only track) in the top cell,
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC (kit deck) | 0 errors | `signoff run signoff/int1.toml`, commit 7f12248 |
+| DRC (kit deck) | 0 errors | `signoff run signoff/int1.toml` in `bash .ci/run`, clean clone of commit 0561bcb |
 | LVS | match | same run |
 | int1.area_um2 | 125,185 um2 | same run |
-| int1.wiring_fF | 3,822 fF | same run, extracted |
-| settling_extracted at slow | 66.3 ns (at most 70) | same run, and `signoff sim signoff/darvox.toml settle --corner slow`, extracted |
+| int1.wiring_fF | 3,837 fF | same run, extracted |
+| settling_extracted at slow | 65.5 ns (at most 70) | same run, extracted |
+| first layout, commit 7f12248 | 3,822 fF, 66.3 ns | `signoff run signoff/int1.toml`, before the boot capacitor and CMC repairs |
 | settle.time_ns at slow, schematic with estimated loads | 62.3 ns | `signoff sim signoff/darvox.toml settle --corner slow`, commit 8902062 |
 | offset.vos_mv at tt, 30 samples, 3 sigma, schematic | -3.33 mV | `signoff sim signoff/darvox.toml offset --corner tt --samples 30`, commit 02aaf5b |
 | offset.vos_mv, 30 samples, 3 sigma, extracted | tt -4.33 mV, slow -4.66 mV, fast -4.22 mV (within +-6) | same command at each corner, commit 5d4a15f |

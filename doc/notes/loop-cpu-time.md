@@ -90,3 +90,13 @@ the time, and the budget of 5 CPU minutes a run is still not met (about 8 minute
 stays on the pending list with this figure. What is left is the cost of one iteration with the
 extracted core (the PSP devices' internal nodes and about 1,900 coupling capacitors), and the
 points that each phase edge takes.
+
+## Length of CI
+
+`bash .ci/run` on a clean clone of commit 0561bcb, with an empty HOME, on 8 cores: 1,774 s
+(29.6 minutes), of which the macro's spec rows took 1,570 s. Its nine loop runs took 517 to
+637 s each, one core each with eight simulations at a time, the three wake-up runs 503 to 528 s
+and the pd run 171 s. The simulations of both configurations add up to 12,633 s (the sum of
+each run's time from its command file to its log, which includes the dwa flow's OpenROAD run),
+so a machine with 2 cores would need about 105 minutes for them, close to CI's limit of two
+hours; the loop runs' CPU time still matters.
