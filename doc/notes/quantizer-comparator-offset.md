@@ -9,7 +9,7 @@ The design is not fixed yet (see the attempts below). Doubling the input devices
 ## Attempts
 
 Each attempt is `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30` on a
-trial copy of cir/quantizer.spice, with the same samples (schematic). Neither is committed.
+trial copy of cir/quantizer.spice, with signoff's default seed (schematic). Neither is committed.
 
 | Attempt | Latch NMOS XM5, XM6 | Latch PMOS XM7, XM8 | Q0 (mV) | Q1 (mV) | Q2 (mV) |
 |---|---|---|---|---|---|
