@@ -100,3 +100,6 @@ and the pd run 171 s. The simulations of both configurations add up to 12,633 s 
 each run's time from its command file to its log, which includes the dwa flow's OpenROAD run),
 so a machine with 2 cores would need about 105 minutes for them, close to CI's limit of two
 hours; the loop runs' CPU time still matters.
+
+A second run on a clean clone of commit 3a4182d, which changes only documents and the pending
+list, passed in 1,591 s with the same table of figures.
