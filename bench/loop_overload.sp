@@ -25,7 +25,8 @@ let x2_diff = v(xdut.x2p) - v(xdut.x2n)
 
 * CLOCKS
 * DOUT is read 60 ns after each CLK rise, well after the logic has updated it. The states are
-* read 1.7 ns before PH2E falls, as in the loop bench.
+* read 1.7 ns before PH2E falls, on a 1 ns grid interpolated from the solved points (the loop
+* bench reads them at the PH2E breakpoint itself).
 let ready_clock = floor((tready - 10e-9)/period) + 1
 let step_clock = floor((tstep - 10e-9)/period) + 1
 let last_clock = floor((tstop - 10e-9)/period) - 1

@@ -65,7 +65,7 @@ cready ready 0 20f
 * Each deck sets tstop. The whole-macro runs use gear at reltol=1e-3, ten times the blocks'
 * 1e-4, KLU, and an 8 ns step limit, which the phase edges undercut anyway. The logic's bridges
 * and gates are XSPICE devices, for which ngspice would cut the truncation tolerance from 7 to
-* 1 and take twice the time points; signoff/darvox.toml sets xtrtol back to 7, ngspice's
+* 1 and take half as many time points again; signoff/darvox.toml sets xtrtol back to 7, ngspice's
 * default for an analog circuit.
 .option method=gear reltol=1e-3 klu
 .tran 1n {tstop} 0 8n

@@ -46,7 +46,7 @@ XMTIN TN P2E AIP VSS sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.
 XMISP0 BP0 BGP INP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; one a unit, about 300 ohm at slow with the gate boosted by VDD
 XMISP1 BP1 BGP INP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; matched to XMISP0
 XMISP2 BP2 BGP INP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; matched to XMISP0
-XCBP BHP BLP cap_cmim w=23.09u l=23.09u ; 0.8 pF, six times the drawn gate line with its wiring (about 130 fF), so the boost keeps 86% of VDD
+XCBP BHP BLP cap_cmim w=23.09u l=23.09u ; 0.8 pF, six times the drawn gate line with its wiring (about 130 fF), so the boost keeps about 86% of VDD
 XMBCP BHP BGP VDD BHP sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; recharges the boot cap in PH2, n-well on the boosted plate
 XMBDP BLP P1B VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pulls the boot capacitor low plate to VSS while it recharges
 XMBTP BGP BQP BHP BHP sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives the three switch gates up within about 1 ns

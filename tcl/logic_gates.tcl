@@ -41,7 +41,7 @@ set script [list "read_slang $root/rtl/darvox_logic.sv" \
 foreach pair $map { lappend script "chtype -map [lindex $pair 0] [lindex $pair 1]" }
 lappend script "read_verilog -lib $work/stubs.v" "hierarchy -top darvox_logic" \
     "setattr -mod -unset top darvox_logic" \
-    "select -assert-none t:\$* %n t:logic_* %d t:* %i" \
+    "select -assert-none t:* t:logic_* %d" \
     "write_spice -big_endian -pos logic_one -neg logic_zero $work/yosys.spice"
 set f [open $work/logic.ys w]
 puts $f [join $script \n]

@@ -9,8 +9,8 @@ design, one bench at one corner.
 
 The co-simulated logic dropped an SEL change in a rejected time step, so the DAC disagreed with
 the code and the loop ran into the rails. The logic is now simulated as ngspice's own gates
-(doc/notes/loop-cosim-lost-events.md). After the fix: 0.0019 FS at fast, -0.5 FS, and 0.00001 FS
-at slow, +0.5 FS (`signoff sim signoff/darvox.toml loop --corner CORNER --at dc_fs=INPUT`).
+(doc/notes/loop-cosim-lost-events.md). After the fix, with the extracted int1: 0.0019 FS at fast,
+-0.5 FS, and 0.00001 FS at slow, +0.5 FS (`signoff sim signoff/darvox.toml loop --corner CORNER --at dc_fs=INPUT`).
 
 ## wakeup, every corner: 19.59 us
 
@@ -23,7 +23,7 @@ one output beside it and not the other. CMC senses the common mode through two 0
 capacitors, so 14 fF of imbalance turns a part of the differential swing into common mode.
 layout/int1.tcl now places CMC between X1P and X1N in every channel and trunk where both run,
 and alone at the centre of the capacitor row's mirrored tracks. The couplings are now 58.8 fF
-and 60.8 fF to X1P and X1N, and 1.1 fF and 0.5 fF to AIP and AIN. After the fix: 4.46 us at tt,
+and 60.8 fF to X1P and X1N, and 1.1 fF and 0.5 fF to AIP and AIN. After the fix, extracted: 4.46 us at tt,
 set by READY, with the common modes within 10 mV after 1.20 us (`signoff sim
 signoff/darvox.toml wakeup --corner tt`).
 

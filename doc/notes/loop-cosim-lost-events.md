@@ -6,8 +6,9 @@ In the sign-off run of commit a8e77de the loop at fast, -0.5 FS, read a mean-cod
 0.382 FS, and an earlier loop run at slow with a looser truncation tolerance read 0.333 FS (both
 in doc/notes/loop-cpu-time.md). We reran the fast case with signoff's generated deck, saving the
 quantiser outputs and SEL. Up to clock 60 after power-down the loop converted normally. At clock
-60 the code fell from 2 (Q = 110) to 0 while the DWA pointer stood at 2: the logic's SEL should
-have gone from 101 through 001 to 000, but ngspice's SEL went to 100 and stayed there. SEL0
+60 the code fell from 2 (Q = 110) to 0 while the DWA pointer stood at 2: the logic's SEL, written
+SEL0 SEL1 SEL2, should have gone from 101 through 001 to 000, but ngspice's SEL went to 100 and
+stayed there. SEL0
 never fell. With one unit on VREFP and the code at 0, the DAC gave -1/3 FS instead of -1 FS, x1
 integrated the wrong way, y fell below the lowest threshold, the code stayed 0, and the logic
 never changed SEL again, so both integrators stayed in the rails to the end of the run. In the
@@ -15,10 +16,12 @@ slow case SEL stuck at 011 with the code at 3. In both, the first of two output 
 hundred picoseconds apart was lost.
 
 The same fast deck with the logic compiled at a 1 ps precision (with the committed 1 ns step
-limit) failed in the same way (0.429 FS, 952 s of CPU), so the 1 ns tick is not the cause. The
-d_cosim model advances Icarus when ngspice accepts a step and does not support a step that is
-abandoned afterwards; an output scheduled in a step that ngspice then rejects is dropped, and
-Icarus, which has already moved on, never sends it again. The more steps ngspice rejects near
+limit) failed in the same way (0.429 FS, 946 s of CPU), so the 1 ns tick is not the cause. We
+read the source of the d_cosim code model: its header says that it has no support for
+abandoning the current time step, and it runs Icarus forward once ngspice reports a step as
+done. We take the mechanism to be an output scheduled in a step that ngspice then rejects,
+which is dropped while Icarus, already past it, never sends it again; this was not traced
+inside ngspice. The more steps ngspice rejects near
 the strobe, the more often this happens, which is why a looser truncation tolerance made it
 likely at slow and why the extracted core, with its different time steps, met it at fast.
 
