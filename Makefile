@@ -3,15 +3,16 @@ CORNER ?= tt
 
 RTL := rtl/darvox_logic.sv
 GATES := build/rtl/darvox_logic_gates.spice
+CELLS := build/flow/darvox_logic_cells.spice
 MODEL := build/model/obj/model_record
 MODEL_SOURCES := model/model_record.sv model/darvox_model.sv $(RTL)
 
-.PHONY: all rtl gates model weights layout layout-png run signoff test clean crossings range
+.PHONY: all rtl gates cells cells-copy model weights layout layout-png run signoff test clean crossings range
 
-all: rtl model layout
+all: rtl cells model layout
 
 # LOGIC
-# The logic as XSPICE gates for the whole-macro decks. The committed
+# The logic as XSPICE gates for the loop and wake-up decks. The committed
 # cir/darvox_logic_gates.spice is its copy, which `make gates` renews and signoff's rebuilt
 # check compares.
 rtl: $(GATES)
@@ -22,6 +23,18 @@ $(GATES): $(RTL) tcl/logic_gates.tcl
 
 gates: $(GATES)
 	cp $(GATES) cir/darvox_logic_gates.spice
+
+# LOGIC AS STANDARD CELLS
+# The routed logic as the kit's standard-cell transistors for the power-down deck. The flow runs
+# in build/flow, as bench/dwa_flow.tcl runs it by hand. `make cells-copy` renews the committed
+# cir/darvox_logic_cells.spice.
+cells: $(CELLS)
+
+$(CELLS): $(RTL) flow/config.mk flow/darvox_logic.sdc tcl/logic_cells.tcl
+	tclsh tcl/logic_cells.tcl $@
+
+cells-copy: $(CELLS)
+	cp $(CELLS) cir/darvox_logic_cells.spice
 
 # LOOP MODEL
 model: $(MODEL)
@@ -40,8 +53,10 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/int1.gds
 
+# Magic exits 0 when the script stops on an error, so a stale GDS must not survive it.
 build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	mkdir -p $(dir $@)
+	rm -f $@
 	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
@@ -61,7 +76,7 @@ range: rtl layout
 	tclsh crossings/run.tcl range
 
 # SIGN-OFF AND TESTS
-signoff: rtl layout
+signoff: rtl cells model layout
 	$(SIGNOFF) run signoff/darvox.toml
 
 test: rtl

@@ -2,6 +2,7 @@ Darvox whole macro, DC input, from power-down to 128 clocks after READY
 
 .include bench/macro_stimulus.inc
 .include cir/darvox.spice
+.include cir/logic_gates_view.spice
 
 .param tstop={tpd + 158*period}
 

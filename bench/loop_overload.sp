@@ -2,6 +2,7 @@ Darvox whole macro, +1.0 FS overload after READY, then 0 FS and recovery
 
 .include bench/macro_stimulus.inc
 .include cir/darvox.spice
+.include cir/logic_gates_view.spice
 
 * READY rises about 28 clocks after the release, so the input steps to 0 FS about 30 clocks
 * after READY. The step falls in PH2, while the input switches are open.

@@ -8,6 +8,7 @@ Darvox power-down current, entered from a running loop
 .param tstop=11u
 
 .include cir/darvox.spice
+.include cir/logic_cells_view.spice
 
 .control
 save v(ready) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)

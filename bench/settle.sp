@@ -3,7 +3,7 @@ int1 settling
 .param tclk=162.76n tedge=0.2n nclk=10
 .param tlast={nclk*tclk}
 .param tstop={tlast+400n}
-.csparam tlast={tlast} tstop={tstop}
+.csparam tlast={tlast} tstop={tstop} tend={tlast+tclk/2-4n}
 
 * SUPPLIES AND REFERENCES
 VVSS vss 0 0
@@ -90,6 +90,11 @@ let error = abs(vdiff-vfinal)
 meas tran tlastout when error=band cross=last
 let settle_time_ns = (tlastout-tlast)*1e9
 echo "step_mv = $&step_mv"
+
+* ERROR LEFT WHERE A CLOCKED PH2E WOULD FALL
+meas tran vend find vdiff at=$&tend
+let end_error_ppm = 1e6*(vfinal-vend)/step
+echo "end_error_ppm = $&end_error_ppm"
 if abs(step) > 0.5
   if settle_time_ns > 0
     echo "time_ns = $&settle_time_ns"

@@ -10,6 +10,7 @@ xwbn vbn_ref 0 cparasitic c=1p ; the macro's gate load on each line
 xwbp vbp_ref 0 cparasitic c=1p
 
 .include cir/darvox.spice
+.include cir/logic_gates_view.spice
 
 .control
 save v(ready) v(xdut.imon) v(imon_ref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

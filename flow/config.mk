@@ -14,3 +14,6 @@ export PLACE_DENSITY = 0.5
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export USE_FILL = 1
+
+# Fillers only: the platform's decap fill leaks about 3.4 uA at fast and 85 C in power-down.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

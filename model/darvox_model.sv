@@ -8,14 +8,22 @@ module darvox_model #(
 ) (
   input  logic       clk,
   input  logic       pd,
-  input  real        u,             // input, full scale
-  input  real        a1,            // feedforward weight of x1
-  input  real        a2,            // feedforward weight of x2
-  input  real        k1,            // Cs / Ci1
-  input  real        k2,            // C2s / C2i
-  input  real        dither_steps,  // uniform dither, quantiser steps peak to peak
-  input  real        noise_rms,     // input-referred noise a sample, full scale
-  input  real        unit_sigma,    // DAC unit mismatch, relative
+  input  real        u,              // input, full scale
+  input  real        u_slope,        // du/dt of the input, full scale a second
+  input  real        a1,             // feedforward weight of x1
+  input  real        a2,             // feedforward weight of x2
+  input  real        k1,             // Cs / Ci1
+  input  real        k2,             // C2s / C2i
+  input  real        gain1 [3],      // OTA1 gain at 0, 0.5 and 1 FS of output swing
+  input  real        gain2 [3],      // OTA2 gain, as gain1
+  input  real        settle1,        // share of the int1 step left at the end of PH2
+  input  real        offset [3],     // comparator offsets, full scale of y
+  input  real        ron_p [5],      // INP switch resistance r0 + r1 w + ... + r4 w^4 at its level w, ohm
+  input  real        ron_n [5],      // INN switch resistance, as ron_p
+  input  real        cs,             // sampling capacitance a side, farad
+  input  real        dither_steps,   // uniform dither, quantiser steps peak to peak
+  input  real        noise_rms,      // input-referred noise a sample, full scale
+  input  real        unit_sigma,     // DAC unit mismatch, relative
   output logic [1:0] dout,
   output logic       ready,
   output real        x1,
@@ -30,6 +38,9 @@ module darvox_model #(
   logic       rsti;
   real        unit [3];
   real        v;
+  real        u_sampled;
+  real        x1_next;
+  real        x2_next;
   longint     state_dither = SEED_DITHER;
   longint     state_noise = SEED_NOISE;
   longint     state_units = SEED_UNITS;
@@ -48,6 +59,34 @@ module darvox_model #(
     return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
   endfunction
 
+  // OTA GAIN AGAINST SWING
+  // Quadratic through the three bench points in |x|, held at its 1 FS value beyond.
+  function automatic real ota_gain(real points [3], real level);
+    real s = (level < 0.0) ? -level : level;
+    real g;
+    if (s > 1.0) s = 1.0;
+    g = points[0] + s * (-3.0 * points[0] + 4.0 * points[1] - points[2])
+        + s * s * (2.0 * points[0] - 4.0 * points[1] + 2.0 * points[2]);
+    return (g < 1.0) ? 1.0 : g;
+  endfunction
+
+  // SC INTEGRATOR WITH FINITE GAIN
+  // A delaying integrator of ratio k whose OTA has gain A moves its output to
+  // p x + g in, with g = k / (1 + (1 + k) / A) and p = (1 + 1 / A) / (1 + (1 + k) / A).
+  function automatic real integrate(real state, real drive, real k, real points [3]);
+    real a = ota_gain(points, state + k * drive);
+    real d = 1.0 + (1.0 + k) / a;
+    return state * (1.0 + 1.0 / a) / d + drive * k / d;
+  endfunction
+
+  // SAMPLER TRACKING
+  // Each side's switch lags its input by R Cs dv/dt. INP sits at level +u and INN at -u, so the
+  // differential error takes the mean of R_P(u) and R_N(-u), and matched sides cancel the odd
+  // part of R.
+  function automatic real switch_r(real fit [5], real level);
+    return fit[0] + level * (fit[1] + level * (fit[2] + level * (fit[3] + level * fit[4])));
+  endfunction
+
   // DAC UNITS
   // Drawn once, when power-down is released.
   always @(negedge pd) begin
@@ -58,9 +97,9 @@ module darvox_model #(
 
   // QUANTISER
   always_comb begin
-    therm[0] = y > -STEP;
-    therm[1] = y > 0.0;
-    therm[2] = y > STEP;
+    therm[0] = y > -STEP + offset[0];
+    therm[1] = y > offset[1];
+    therm[2] = y > STEP + offset[2];
   end
 
   // LOGIC
@@ -70,8 +109,10 @@ module darvox_model #(
 
   // LOOP
   // The strobe falls before the rising clock edge, so y is taken from the held states, and the
-  // DAC level of this clock follows SEL before the edge moves the pointer.
+  // DAC level of this clock follows SEL before the edge moves the pointer. The summing
+  // capacitors take u through their own switches, so only int1 sees the sampler's error.
   always @(negedge clk) begin
+    u_sampled = u - cs * u_slope * 0.5 * (switch_r(ron_p, u) + switch_r(ron_n, -u));
     y = u + a1 * x1 + a2 * x2 + dither_steps * STEP * (uniform(state_dither) - 0.5);
   end
 
@@ -82,8 +123,10 @@ module darvox_model #(
       x1 = 0.0;
       x2 = 0.0;
     end else begin
-      x2 = x2 + k2 * x1;
-      x1 = x1 + k1 * (u + noise_rms * gauss(state_noise) - v);
+      x2_next = integrate(x2, x1, k2, gain2);
+      x1_next = integrate(x1, u_sampled + noise_rms * gauss(state_noise) - v, k1, gain1);
+      x1 = x1_next - settle1 * (x1_next - x1);
+      x2 = x2_next;
     end
   end
 

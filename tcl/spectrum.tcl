@@ -106,6 +106,19 @@ proc spectrum::analyse {samples} {
         inband_power [expr {$rest}]
 }
 
+# NOISE ESTIMATE
+# The in-band power that a run with noise adds to the same run without it. Both runs must share
+# the tone and the quantisation noise, so the difference is the added noise alone.
+proc spectrum::added_noise {noisy quiet} {
+    set with [dict get [analyse $noisy] inband_power]
+    set without [dict get [analyse $quiet] inband_power]
+    set added [expr {$with - $without}]
+    if {$added <= 0.0} {
+        error "no added noise: the record with noise holds [format %.3g $with] in band, the one without [format %.3g $without]"
+    }
+    dict create noise_power $added noise_dbfs [expr {10.0 * log10($added / 0.5)}]
+}
+
 # COMMAND LINE
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {

@@ -65,6 +65,20 @@ test spur-third-larger {the larger third harmonic is the spur} -body {
     dict get $figures spur_bin
 } -result 243
 
+# NOISE ESTIMATE
+# The noise estimate takes the record without noise from the one with it. 252 in-band bins of
+# white noise of sigma 2e-3 hold 1.54e-7, -65.1 dBFS; within 1 dB catches a factor of 2.
+test noise-added {noise added to a tone with harmonics reads its in-band power} -body {
+    set quiet [synthetic $tone 0 {3 3e-5} $seed_noise]
+    set noisy [synthetic $tone 2e-3 {3 3e-5} $seed_noise]
+    set expected [expr {10.0 * log10(2e-3 * 2e-3 * 252.0 / 32768.0 / 0.5)}]
+    expr {abs([dict get [spectrum::added_noise $noisy $quiet] noise_dbfs] - $expected) < 1.0}
+} -result 1
+
+test noise-swapped {records given the wrong way round fail} -body {
+    spectrum::added_noise [synthetic $tone 0 {} $seed_noise] [synthetic $tone 2e-3 {} $seed_noise]
+} -returnCodes error -match glob -result {no added noise*}
+
 # BAD RECORDS
 test record-truncated {a short record fails} -body {
     spectrum::read_codes [file join [file dirname [info script]] cases codes_short.txt]

@@ -1,0 +1,241 @@
+# Block simulations behind the loop model, and the model parameters derived from them.
+package require Tcl 8.6
+
+namespace eval blocks {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cell_files {
+        cir/bias.spice cir/phases.spice cir/ota1.spice cir/int1.spice
+        cir/ota2.spice cir/int2.spice cir/quantizer.spice
+    }
+    variable model_binary [file join $root build model obj model_record]
+}
+
+proc blocks::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc blocks::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc blocks::need_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $env($name)
+}
+
+# DECKS
+# A bench deck runs as signoff runs a plain deck: the corner's header and the cells' netlist take
+# the place of the deck's own includes of cell files, and the header's parameters are stated
+# again at the end, where they win over the deck's defaults.
+proc blocks::compose {deck target extra} {
+    variable root
+    variable cell_files
+    set header [need_env SIGNOFF_HEADER]
+    set netlist [need_env SIGNOFF_NETLIST]
+    set lines [split [read_text [file join $root $deck]] \n]
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> file] && $file in $cell_files} continue
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        lappend out $line
+    }
+    foreach line [split [read_text $header] \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} { lappend out $line }
+    }
+    lappend out {*}$extra .end
+    write_text $target "[join $out \n]\n"
+}
+
+# Runs one deck in its own folder and returns the figures that it printed. Any figure in needs
+# that is missing or not a number fails the run.
+proc blocks::simulate {name deck needs {extra {}}} {
+    set work [file join [need_env SIGNOFF_DIR] $name]
+    file mkdir $work
+    compose $deck [file join $work run.sp] $extra
+    set here [pwd]
+    cd $work
+    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    set log [read_text [file join $work run.log]]
+    if {$failed} {
+        error "$name: ngspice failed ($message), see [file join $work run.log]"
+    }
+    set figures {}
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] {
+        dict set figures $key $value
+    }
+    foreach key $needs {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "$name: no figure $key in [file join $work run.log]"
+        }
+    }
+    return $figures
+}
+
+# CAPACITORS OF THE NETLIST
+# cap_cmim is 1.5 fF/um2 with 0.04 fF/um of edge in the kit's model (the area term follows the
+# cap corner, the ratios hardly move). Returns {subckt name plus minus farad} for every unit.
+proc blocks::capacitors {} {
+    set units {}
+    set cell ""
+    foreach line [split [read_text [need_env SIGNOFF_NETLIST]] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { set cell $name; continue }
+        if {![regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> name plus minus rest]} continue
+        if {![regexp -nocase {\mw=([0-9.eE+-]+)u} $rest -> width] || ![regexp -nocase {\ml=([0-9.eE+-]+)u} $rest -> length]} {
+            error "capacitor $name of $cell has no w and l in um: $line"
+        }
+        lappend units [list $cell $name $plus $minus [expr {1.5e-15 * $width * $length + 4e-17 * 2 * ($width + $length)}]]
+    }
+    return $units
+}
+
+proc blocks::capacitance {units cell test} {
+    set total 0.0
+    foreach unit $units {
+        lassign $unit owner name plus minus farad
+        if {[string equal -nocase $owner $cell] && [apply [list {name plus minus} $test] $name $plus $minus]} {
+            set total [expr {$total + $farad}]
+        }
+    }
+    if {$total <= 0.0} { error "no capacitor of $cell matches $test" }
+    return $total
+}
+
+# Summing weights, the int2 ratio and int1's sampling capacitance a side.
+proc blocks::netlist_parameters {} {
+    set units [capacitors]
+    set on_u [capacitance $units quantizer {expr {[string equal -nocase $name XCUP]}}]
+    set on_x1 [capacitance $units quantizer {expr {[string equal -nocase $name XCFP]}}]
+    set on_x2 [capacitance $units quantizer {expr {[string equal -nocase $name XCSP]}}]
+    set sampling2 [capacitance $units int2 {expr {[string equal -nocase $name XCSP]}}]
+    set feedback2 [capacitance $units int2 {expr {[string equal -nocase $name XCIP]}}]
+    set sampling1 [capacitance $units int1 {expr {[string equal -nocase $plus TP]}}]
+    dict create a1 [expr {$on_x1 / $on_u}] a2 [expr {$on_x2 / $on_u}] \
+        k2 [expr {$sampling2 / $feedback2}] cs $sampling1
+}
+
+# BLOCK PARAMETERS
+proc blocks::db_gain {figures} {
+    set gains {}
+    foreach key {gain0_db gain300_db gain600_db} {
+        lappend gains [expr {pow(10.0, [dict get $figures $key] / 20.0)}]
+    }
+    return $gains
+}
+
+# Quartic through the sampler's five levels, returned as {r0 r1 r2 r3 r4}.
+proc blocks::ron_fit {levels values} {
+    set n [llength $levels]
+    set rows {}
+    foreach level $levels value $values {
+        set row {}
+        for {set power 0} {$power < $n} {incr power} { lappend row [expr {pow($level, $power)}] }
+        lappend row $value
+        lappend rows $row
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $n} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} { set pivot $row }
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        set lead [lindex $rows $column $column]
+        for {set row 0} {$row < $n} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $rows $row $column] / $lead}]
+            for {set k $column} {$k <= $n} {incr k} {
+                lset rows $row $k [expr {[lindex $rows $row $k] - $factor * [lindex $rows $column $k]}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set row 0} {$row < $n} {incr row} {
+        lappend coefficients [expr {[lindex $rows $row $n] / [lindex $rows $row $row]}]
+    }
+    return $coefficients
+}
+
+# Runs the blocks that the model takes its loop parameters from, at the bench's corner, and
+# returns the parameters as a dict of model plusargs. A run with DC inputs only can leave out
+# the sampler, whose tracking error follows the input's slope.
+proc blocks::loop_parameters {{sampler yes}} {
+    set parameters [netlist_parameters]
+
+    set ota1 [simulate ota1 bench/ota1.sp {gain0_db gain300_db gain600_db}]
+    set gain1 [db_gain $ota1]
+    set ota2 [simulate ota2 bench/ota2.sp {gain0_db gain300_db gain600_db}]
+    set gain2 [db_gain $ota2]
+    foreach index {0 1 2} {
+        dict set parameters gain1_$index [lindex $gain1 $index]
+        dict set parameters gain2_$index [lindex $gain2 $index]
+    }
+
+    # integrator gain and the error left at the end of PH2
+    # The DAC step of the settling bench ends at 0.6 V differential (1 FS) through OTA1's finite
+    # gain at about half that swing, which is taken out to leave the capacitor ratio.
+    set settle [simulate settle bench/settle.sp {step_mv end_error_ppm}]
+    set gain [expr {abs([dict get $settle step_mv]) / 600.0}]
+    set half_swing [lindex $gain1 1]
+    dict set parameters k1 [expr {$gain * (1.0 + (1.0 + $gain) / $half_swing)}]
+    dict set parameters settle1 [expr {[dict get $settle end_error_ppm] * 1e-6}]
+
+    if {$sampler} {
+        set names {n85 n50 0 p50 p85}
+        set levels {}
+        foreach side {ron ronn} { foreach name $names { lappend levels ${side}_${name}_ohm } }
+        set figures [simulate sampler bench/sampler.sp $levels]
+        foreach side {ron ronn} prefix {ronp ronn} {
+            set values {}
+            foreach name $names { lappend values [dict get $figures ${side}_${name}_ohm] }
+            foreach index {0 1 2 3 4} coefficient [ron_fit {-0.85 -0.5 0.0 0.5 0.85} $values] {
+                dict set parameters $prefix$index $coefficient
+            }
+        }
+    }
+
+    set quantizer [simulate quant_offset bench/quant_offset.sp {trip0_fs trip1_fs trip2_fs}]
+    foreach index {0 1 2} ideal {-0.666666667 0.0 0.666666667} {
+        dict set parameters offset$index [expr {[dict get $quantizer trip${index}_fs] - $ideal}]
+    }
+    return $parameters
+}
+
+# In-band input-referred noise at 85 C from the noise bench, in V^2 differential: thermal noise
+# folded from the whole closed-loop bandwidth, flicker noise in the measured band, and kT/C.
+proc blocks::noise_power {} {
+    set noise [simulate noise bench/noise.sp {thermal_band_v2 flicker_from_187hz_v2 ktc_band_v2} [list ".temp 85"]]
+    expr {[dict get $noise thermal_band_v2] + [dict get $noise flicker_from_187hz_v2] + [dict get $noise ktc_band_v2]}
+}
+
+# MODEL RUNS
+proc blocks::plusargs {parameters} {
+    set arguments {}
+    dict for {key value} $parameters { lappend arguments +$key=$value }
+    return $arguments
+}
+
+proc blocks::run_model {parameters arguments} {
+    variable model_binary
+    if {![file executable $model_binary]} { error "no model binary at $model_binary: run make model" }
+    set log [exec $model_binary {*}[plusargs $parameters] {*}$arguments]
+    set figures {}
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] {
+        dict set figures $key $value
+    }
+    foreach key {x1_peak_fs x2_peak_fs y_peak_fs} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "model printed no $key"
+        }
+    }
+    return $figures
+}

@@ -1,0 +1,44 @@
+# Power-down current with the logic as standard cells
+
+The pd bench (row pd_current) now runs the routed logic as the kit's standard-cell transistors, as finding R4 of the design review asks. bench/pd.sp includes cir/logic_cells_view.spice, which wires cir/darvox_logic_cells.spice straight to the analog nets of the top. The loop, overload and wake-up decks keep the XSPICE gates of cir/logic_gates_view.spice, which run much faster. Both views define the same subcircuit with the same ports, and cir/darvox.spice includes neither.
+
+## Netlist
+
+`make cells` runs the kit's OpenROAD flow in build/flow with NUM_CORES fixed at 2, and tcl/logic_cells.tcl writes the result as SPICE. The flow's 6_final.v leaves out the physical cells and has no supply pins, so the script has OpenROAD write the routed database again with `write_verilog -include_pwr_gnd`, checks that its logic cells are those of 6_final.v, and has Yosys write it with write_spice. Each cell is a blackbox whose pins follow the kit's own SPICE subcircuit. `make cells-copy` renews the committed copy, and signoff's rebuilt check compares the two.
+
+| Cells | Count | MOSFETs |
+|---|---|---|
+| logic (12 sg13g2_dfrbpq_1, 12 sg13g2_dlygate4sd3_1 hold delays, 19 buffers, 60 gates, one tie cell) | 104 | 940 |
+| decap (585 sg13g2_decap_8, 35 sg13g2_decap_4) | 620 | 1240 |
+| filler (41 sg13g2_fill_1, 31 sg13g2_fill_2) | 72 | 0 |
+
+No cell is dropped. The fillers are empty subcircuits in the kit's SPICE and are kept, so the netlist lists every placed cell. The platform places no tap cells. The routing parasitics are left out, which the power-down current does not depend on.
+
+The flow took 62 s wall and 84 s of CPU from an empty build/flow, and the netlist step takes 4 s. Three builds from empty folders (NUM_CORES 2, 2 and 1) gave identical 6_final.v and identical SPICE files.
+
+## Result
+
+| Run | current_ua | vdd_ua | references_ua | CPU |
+|---|---|---|---|---|
+| `signoff sim signoff/darvox.toml pd --corner fast`, logic as cells | 4.72 | 4.71 | 0.0099 | 767 s |
+
+With the XSPICE gates the row read 0.50 uA. The operating point converged, and READY rose at 4.89 us before power-down, so the routed sequencer also works as transistors at fast. The row now misses its 1 uA limit by a factor of 4.7.
+
+After the split, `signoff sim signoff/darvox.toml wakeup --corner tt` still read 4.459 us (387 s of CPU), as it did before.
+
+## Failure
+
+The cells leak far more than their budget line. The extra 4.2 uA is the leakage of the cells at ff, 1.32 V and 85 C. We split it with an operating point of the cell netlist alone at fast, with PD high, CLK and the quantiser code low, and each cell on its own 0 V supply source. This deck was run directly in ngspice, outside signoff, and is not committed.
+
+| Cells | Leakage (uA) |
+|---|---|
+| decap | 3.40 |
+| flip-flops | 0.24 |
+| hold delay cells | 0.17 |
+| buffers | 0.16 |
+| other gates | 0.29 |
+| total | 4.26 |
+
+This and the 0.5 uA of the analog blocks come to 4.76 uA, close to the 4.72 uA of the bench. The kit models agree with the kit's typical Liberty (tt, 1.2 V, 25 C) within 5% on sg13g2_decap_8, sg13g2_buf_1 and sg13g2_dfrbpq_1, so the figure is not a model fault. At the fast corner and 85 C these cells leak 8 (decap) to 65 (buffer) times their typical leakage, and the 0.1 uA logic line of the power-down budget has no room for that.
+
+The decaps come from the platform's default FILL_CELLS, which fills with sg13g2_decap_4 and sg13g2_decap_8 the 100 um core that the power ring needs around 104 cells. The fix we propose is to set FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2 alone in flow/config.mk, which removes 3.4 uA. The logic's own 0.86 uA then still leaves the macro at about 1.4 uA. Closing that needs the logic to draw less in power-down, for example by a header switch that powers the logic down with PD (every flip-flop is reset in PD, so no state is lost, but the outputs must then be clamped to their power-down levels), or fewer and smaller cells. Neither change has been made, and the row stays missed until one is.
