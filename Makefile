@@ -7,7 +7,7 @@ CELLS := build/flow/darvox_logic_cells.spice
 MODEL := build/model/obj/model_record
 MODEL_SOURCES := model/model_record.sv model/darvox_model.sv $(RTL)
 
-.PHONY: all rtl gates cells cells-copy model weights layout layout-png run signoff test clean crossings range
+.PHONY: all rtl gates cells cells-copy model weights sweep plots layout layout-png run signoff test clean crossings range
 
 all: rtl cells model layout
 
@@ -46,6 +46,15 @@ $(MODEL): $(MODEL_SOURCES)
 
 weights: model
 	tclsh tcl/weights.tcl
+
+# Outside CI. The model bench at slow, then the amplitude and weight sweeps, written to
+# doc/notes/amplitude-sweep.md.
+sweep: rtl model layout
+	tclsh tcl/sweep.tcl
+
+# Datasheet plots in doc/img from the runs that make sweep leaves, and a new settle run.
+plots: layout-png
+	tclsh tcl/plots.tcl
 
 # FIRST INTEGRATOR LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -32,8 +32,9 @@ transistor cut, with block runs made to test them.
      - serious
      - Bootstrapped NMOS input switches, with a budget of -100 dBc tracking HD3, which needs the
        on-resistance to move by less than 0.2 kohm over the input range.
-     - ``sampler`` bench (row ``sampler_tracking``); the model's THD and SQNDR rows once the
-       sampler is in the model.
+     - ``sampler`` bench (row ``sampler_tracking``, both switches ramped); the model takes each
+       side's resistance against level, so the ``thd`` and ``sqndr`` rows carry the tracking
+       error, and the planted fault ``boot_cap_unmatched`` must fail ``thd``.
    * - R3
      - Ideal loop at 0.794 FS. y reaches 1.57 FS and x2 0.57 FS after 33 clocks, while OTA2 was
        sized for 0.2 V. The model took gain against swing from OTA1 only and would be optimistic.
@@ -41,8 +42,9 @@ transistor cut, with block runs made to test them.
      - Feedforward weights a1 = 1.7 and a2 = 0.8 to start, final weights from a recorded model
        amplitude sweep with at least 0.85 FS stable range, both OTAs designed for 0.6 V
        differential at the slow corner, and the model taking both OTAs' gain against swing.
-     - ``ota1`` and ``ota2`` benches (gain at 0, 0.3 and 0.6 V); the loop bench prints the peak
-       x1 and x2; the amplitude sweep comes with the model.
+     - ``ota1`` and ``ota2`` benches (gain at 0, 0.3 and 0.6 V), which the model bench runs for
+       its gain against swing; the loop bench prints the peak x1 and x2; ``make sweep``
+       (doc/notes/amplitude-sweep.md) shows the loop stable to 0.91 FS at slow.
    * - R4
      - PD bench at fast, 1.32 V, 85 C with the clocks running. The logic clock and the strobe
        kept toggling, about 3 uA against 1 uA, and the logic in d_cosim drew nothing from VDD.
@@ -100,7 +102,8 @@ transistor cut, with block runs made to test them.
      - The noise figure is defined as OTA1 in its PH2 network at 85 C, thermal noise integrated
        over the whole closed-loop bandwidth and divided by the OSR, flicker noise integrated in
        band only, both referred to the input.
-     - The model's noise input (not built yet, listed as open).
+     - The model bench takes its noise so from the ``noise`` bench at 85 C
+       (doc/notes/loop-model.md).
    * - S3
      - A ladder PD switch of the wrong polarity keeps up to 80 uA flowing from VREFP to VREFN in
        power-down, while a bench that reads only VDD passes.
@@ -166,8 +169,9 @@ transistor cut, with block runs made to test them.
        stage is planned, with its own review. Without the flicker noise the white noise leaves
        1.9 dB with a1 = 1.2 and a2 = 0.6 (0.4 dB with today's weights), so Cs, Ci1 and the
        compensation were drawn as they are.
-     - ``noise`` bench, ``make weights`` (doc/notes/weights-ideal.md) and
-       doc/notes/noise-estimate.md; the ``sqndr`` row stays pending.
+     - ``noise`` bench, doc/notes/noise-estimate.md, the model bench (85.1 dB at slow) and
+       ``make sweep``; three recorded attempts (doc/notes/sqndr-attempts.md) reach at most
+       87.1 dB, so the ``sqndr`` row stays pending until the chopper is reviewed and built.
 
 Not a fault: the CPU time of the loop run. Each DC input is a run of its own, so the three inputs
 run in parallel.

@@ -18,7 +18,11 @@ set kit_spice [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice
 set ports {VDD VSS clk pd therm_2 therm_1 therm_0 sel_2 sel_1 sel_0 rsti dout_1 dout_0 ready}
 
 # FLOW
-# NUM_CORES is fixed so that the netlist does not follow the core count of the host.
+# NUM_CORES is fixed so that the netlist does not follow the core count of the host. The flow's
+# own make does not follow flow/config.mk, so every run starts from empty folders.
+foreach folder {objects logs reports results} {
+    file delete -force [file join $flow_dir $folder]
+}
 set env(DARVOX_ROOT) $root
 set env(TMPDIR) /tmp
 set flow [list make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=[file join $root flow config.mk] \

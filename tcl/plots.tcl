@@ -1,4 +1,4 @@
-# Datasheet plots, drawn as SVG from named runs and converted to PNG with ImageMagick.
+# Datasheet plots from named runs, drawn as ImageMagick vector graphics (MVG) and written as PNG.
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spectrum.tcl]
@@ -32,7 +32,7 @@ proc chart::place {value low high size log} {
         set low [expr {log10($low)}]
         set high [expr {log10($high)}]
     }
-    expr {($value - $low) / ($high - $low) * $size}
+    expr {double($value - $low) / double($high - $low) * $size}
 }
 
 proc chart::draw {path title xlabel ylabel xrange yrange xticks yticks xlog series} {
@@ -46,60 +46,56 @@ proc chart::draw {path title xlabel ylabel xrange yrange xticks yticks xlog seri
     lassign $yrange y0 y1
     set plot_w [expr {$width - $left - $right}]
     set plot_h [expr {$height - $top - $bottom}]
-    set font {font-family="DejaVu Sans"}
-    set out [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\">"]
-    lappend out "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$height\" fill=\"white\"/>"
+    set base [expr {$top + $plot_h}]
+    set out [list "viewbox 0 0 $width $height" "fill white" "rectangle 0,0 $width,$height"]
+    lappend out "font DejaVu-Sans" "stroke-width 1"
 
     # grid and tick labels
     foreach tick $xticks {
         set x [format %.1f [expr {$left + [place $tick $x0 $x1 $plot_w $xlog]}]]
-        lappend out "<line x1=\"$x\" y1=\"$top\" x2=\"$x\" y2=\"[expr {$top + $plot_h}]\" stroke=\"#dddddd\"/>"
+        lappend out "fill none" "stroke #d0d0d0" "line $x,$top $x,$base"
         set label [expr {$xlog ? [tick_label $tick] : $tick}]
-        lappend out "<text x=\"$x\" y=\"[expr {$top + $plot_h + 18}]\" $font font-size=\"12\" text-anchor=\"middle\">$label</text>"
+        lappend out "fill black" "stroke none" "font-size 12" "text-anchor middle" "text $x,[expr {$base + 18}] '$label'"
     }
     foreach tick $yticks {
-        set y [format %.1f [expr {$top + $plot_h - [place $tick $y0 $y1 $plot_h 0]}]]
-        lappend out "<line x1=\"$left\" y1=\"$y\" x2=\"[expr {$left + $plot_w}]\" y2=\"$y\" stroke=\"#dddddd\"/>"
-        lappend out "<text x=\"[expr {$left - 6}]\" y=\"[expr {$y + 4}]\" $font font-size=\"12\" text-anchor=\"end\">$tick</text>"
+        set y [format %.1f [expr {$base - [place $tick $y0 $y1 $plot_h 0]}]]
+        lappend out "fill none" "stroke #d0d0d0" "line $left,$y [expr {$left + $plot_w}],$y"
+        lappend out "fill black" "stroke none" "font-size 12" "text-anchor end" "text [expr {$left - 6}],[expr {$y + 4}] '$tick'"
     }
-    lappend out "<line x1=\"$left\" y1=\"$top\" x2=\"$left\" y2=\"[expr {$top + $plot_h}]\" stroke=\"black\"/>"
-    lappend out "<line x1=\"$left\" y1=\"[expr {$top + $plot_h}]\" x2=\"[expr {$left + $plot_w}]\" y2=\"[expr {$top + $plot_h}]\" stroke=\"black\"/>"
+    lappend out "fill none" "stroke black" "line $left,$top $left,$base" "line $left,$base [expr {$left + $plot_w}],$base"
 
     # curves, clipped to the axes
+    lappend out "stroke-width 1.2"
     foreach item $series {
         lassign $item colour points
-        set previous {}
+        set line {}
         foreach {x y} $points {
-            if {$x < $x0 || $x > $x1} { set previous {}; continue }
+            if {$x < $x0 || $x > $x1} continue
             set y [expr {min(max($y, $y0), $y1)}]
-            set px [format %.1f [expr {$left + [place $x $x0 $x1 $plot_w $xlog]}]]
-            set py [format %.1f [expr {$top + $plot_h - [place $y $y0 $y1 $plot_h 0]}]]
-            if {[llength $previous]} {
-                lassign $previous qx qy
-                lappend out "<line x1=\"$qx\" y1=\"$qy\" x2=\"$px\" y2=\"$py\" stroke=\"$colour\" stroke-width=\"1.2\"/>"
-            }
-            set previous [list $px $py]
+            lappend line "[format %.1f [expr {$left + [place $x $x0 $x1 $plot_w $xlog]}]],[format %.1f [expr {$base - [place $y $y0 $y1 $plot_h 0]}]]"
         }
+        if {[llength $line] > 1} { lappend out "stroke $colour" "polyline [join $line { }]" }
     }
 
     # labels
-    lappend out "<text x=\"[expr {$width / 2}]\" y=\"22\" $font font-size=\"15\" text-anchor=\"middle\">$title</text>"
-    lappend out "<text x=\"[expr {$left + $plot_w / 2}]\" y=\"[expr {$height - 12}]\" $font font-size=\"13\" text-anchor=\"middle\">$xlabel</text>"
-    lappend out "<text x=\"16\" y=\"[expr {$top + $plot_h / 2}]\" $font font-size=\"13\" text-anchor=\"middle\" transform=\"rotate(-90 16 [expr {$top + $plot_h / 2}])\">$ylabel</text>"
-    lappend out "</svg>"
+    set middle [expr {$top + $plot_h / 2}]
+    lappend out "fill black" "stroke none" "text-anchor middle"
+    lappend out "font-size 15" "text [expr {$width / 2}],22 '$title'"
+    lappend out "font-size 13" "text [expr {$left + $plot_w / 2}],[expr {$height - 12}] '$xlabel'"
+    lappend out "push graphic-context" "translate 18,$middle" "rotate -90" "text 0,0 '$ylabel'" "pop graphic-context"
 
-    set svg [file join $::work [file rootname [file tail $path]].svg]
-    set channel [open $svg w]
+    set mvg [file join $::work [file rootname [file tail $path]].mvg]
+    set channel [open $mvg w]
     puts $channel [join $out \n]
     close $channel
-    exec convert $svg $path
+    exec convert mvg:$mvg $path
     puts "wrote $path"
 }
 
 proc chart::tick_label {value} {
-    if {$value >= 1e6} { return "[expr {$value / 1e6}] M" }
-    if {$value >= 1e3} { return "[expr {$value / 1e3}] k" }
-    return $value
+    if {$value >= 1e6} { return "[format %g [expr {$value / 1e6}]] M" }
+    if {$value >= 1e3} { return "[format %g [expr {$value / 1e3}]] k" }
+    return [format %g $value]
 }
 
 # MODEL SPECTRUM AT -2 DBFS, SLOW
@@ -126,7 +122,7 @@ proc spectrum_plot {root images} {
     chart::draw [file join $images model_spectrum.png] \
         "Model output spectrum, -2 dBFS at 7.594 kHz, slow corner" "Frequency (Hz)" "Power (dBFS a bin)" \
         {100 3.072e6} {-160 0} {100 1e3 1e4 1e5 1e6} {-160 -140 -120 -100 -80 -60 -40 -20 0} 1 \
-        [list [list "#1f4e9c" $points]]
+        [list [list "blue" $points]]
 }
 
 # SQNDR AGAINST INPUT AMPLITUDE
@@ -142,7 +138,7 @@ proc sweep_plot {root images} {
     chart::draw [file join $images sqndr_amplitude.png] \
         "Model SQNDR (blue) and -THD (red) against input, slow corner" "Input (dBFS)" "dB" \
         {-60 0} {0 120} {-60 -50 -40 -30 -20 -10 0} {0 20 40 60 80 88 100 120} 0 \
-        [list [list "#1f4e9c" $sqndr] [list "#b03030" $thd]]
+        [list [list "blue" $sqndr] [list "red" $thd]]
 }
 
 # EXTRACTED INT1 SETTLING AT SLOW
@@ -174,7 +170,7 @@ proc settling_plot {root images} {
     chart::draw [file join $images int1_settling.png] \
         "Extracted int1 at slow: full DAC step into Ci1 (settle bench)" "Time from PH2 rise (ns)" "x1 differential (mV)" \
         {-20 200} {-700 100} {0 50 70 100 150 200} {-700 -600 -500 -400 -300 -200 -100 0 100} 0 \
-        [list [list "#1f4e9c" $points]]
+        [list [list "blue" $points]]
 }
 
 if {[catch {

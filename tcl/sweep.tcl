@@ -79,7 +79,7 @@ foreach a1 {1.0 1.2 1.4 1.5 1.6 1.7 1.8} {
 }
 
 # NOTE
-set commit [exec git -C $root rev-parse --short HEAD]
+set commit [exec git -C $root describe --always --dirty]
 set channel [open $note w]
 puts $channel "# Amplitude sweep of the loop model (generated)"
 puts $channel ""

@@ -68,3 +68,7 @@ The extracted settling at slow leaves 3.7 ns of the 70 ns, so OTA1 was not chang
   against 24 fF), and the common mode of x1 moved by about 45 mV a volt of differential swing,
   which failed the wake-up row. The track order now keeps CMC between X1P and X1N wherever both
   run (58.8 fF and 60.8 fF).
+- Magic exits 0 when layout/int1.tcl stops on an error, and the build kept the GDS of the run
+  before. A trial boot capacitor of 0.125 pF failed the script's track check ("10 tracks do not
+  fit under its capacitors") and the old layout was extracted as if it were the new one. The
+  Makefile now removes the GDS before Magic runs, so a failed script fails the build.

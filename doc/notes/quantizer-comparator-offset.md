@@ -16,12 +16,29 @@ trial copy of cir/quantizer.spice, with signoff's default seed (schematic). Neit
 | committed design | 2u/0.13u | 2u/0.13u | 20.9 | -39.3 | -26.5 |
 | 1 | 4u/0.5u | 2u/0.13u | 19.7 | 30.4 | -26.8 |
 | 2 | 4u/0.5u | 4u/0.5u | 20.5 | -28.2 | -22.0 |
+| 3 | 4u/0.5u, with the input and reference pairs at 32u/1u (four times the area) | 4u/0.5u | 21.6 | -39.4 | -30.5 |
+
+Attempt 3 was run with `-j 4` on the same seeds.
 
 Seven times the latch area moved the worst comparator from 39 to 28 mV and the others hardly at
-all, so the latch is not the main contributor, against the estimate above. What is left comes
-before the latch: the input and reference pairs (four 8 um2 devices, about 10 mV at 3 sigma
-referred to the node by the estimate above), and the mismatch of the summing capacitors and of
-the rppd threshold ladder, which the testbench also refers to the summing node. The next
-attempt is to find each share by sampling one group of devices at a time, then a preamplifier
-or larger input pairs where the share is; the timing from strobe to SEL at slow bounds any
-slower latch.
+all, and four times the area of the input and reference pairs on top of it moved nothing, so
+neither the latch nor the pairs dominate, against the estimate above. What is left is the
+mismatch of the summing capacitors, the threshold capacitors and the rppd ladder, which the
+testbench also refers to the summing node. Larger devices cannot reach 10 mV, so the rows stay
+pending as out of reach after three attempts. The next step is to find each share by sampling
+one group of devices at a time, then to size the capacitors or the ladder where the share is,
+or to add a preamplifier; the timing from strobe to SEL at slow bounds any slower latch. 
+
+The offsets matter at -2 dBFS, where the quantiser overloads near the sine peaks. We ran the
+loop model (parameters of the model bench at slow) with three sets of offsets, in FS of y, where
+150 mV at the summing node is 1 FS:
+
+| Offsets of Q0, Q1, Q2 (FS of y) | SQNDR at -2 dBFS | THD at -2 dBFS |
+|---|---|---|
+| 0, 0, 0 | 85.4 dB | -93.9 dBc |
+| +0.058, 0.000, -0.035 (nominal devices at slow, as the model bench takes them) | 85.1 dB | -92.5 dBc |
+| +0.14, -0.26, -0.20 (the 3 sigma figures above) | 80.1 dB | -81.4 dBc |
+
+A part at the 3 sigma offsets loses 5 dB of SQNDR and 11 dB of THD at -2 dBFS, and reads
+-83.5 dBc of THD at -3 dBFS against the -90 dBc row, so the 10 mV budget is needed and the model's sqndr and thd rows, which take the nominal offsets, do not
+cover the mismatch.

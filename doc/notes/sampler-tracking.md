@@ -4,7 +4,9 @@ The input switches of int1 are bootstrapped NMOS devices, one 4 um device for ea
 
 ## Testbench
 
-The sampler testbench keeps PH1 high after one PH2 has charged the boot capacitors and ramps INP at 5 V/us through 200 ohm while INN stays at VCM. The ramp runs from 0.27 V to 0.93 V, so it starts and ends 15 ns (75 mV) outside +-0.85 FS (0.255 V a side around VCM), and the lag has settled at both ends of the window. The resistance is the voltage across the unit switch (INP to the bottom plate of unit 0) over a third of the INP current. dr_ohm is the spread between the largest and smallest resistance while INP is within +-0.85 FS. VBN, VBP and VCMI come from the bias cell with its line loads, plus 140 fF on VBP for the OTA2 tail and 16 fF on VBN for the CMREF unit of int2.
+The sampler testbench keeps PH1 high after one PH2 has charged the boot capacitors and ramps both inputs at 5 V/us through 200 ohm, INP up and INN down, as a differential input moves them. Each ramp runs from 0.27 V to 0.93 V (or back), so it starts and ends 15 ns (75 mV) outside +-0.85 FS (0.255 V a side around VCM), and the lag has settled at both ends of the window. The resistance of a side is the voltage across its unit switch (the input to the bottom plate of unit 0) over a third of that input's current, and it is read at five levels of that input. dr_ohm is the larger of the two sides' spreads between the largest and smallest resistance within +-0.85 FS. VBN, VBP and VCMI come from the bias cell with its line loads, plus 140 fF on VBP for the OTA2 tail and 16 fF on VBN for the CMREF unit of int2.
+
+The model takes both sides, because the differential error holds R_P(u) + R_N(-u): matched sides cancel the odd part of the resistance, and only the even part makes distortion. Until the INN side was ramped as well, the bench held INN at VCM and measured INP alone, which could not show a mismatch between the sides.
 
 The INP current also charges the boot circuit's gate node, so the figures read a little high, by about the ratio of that node to the three units (about 1%).
 
@@ -38,6 +40,8 @@ int1, `signoff sim signoff/darvox.toml sampler --corner CORNER` at each corner:
 | +0.5 | 247.7 | 374.2 | 211.5 |
 | +0.85 | 260.1 | 403.2 | 218.1 |
 | sampler.dr_ohm | 53.7 | 119.3 | 29.6 |
+
+With both inputs ramped, the slow corner reads dr_ohm = 153.8 ohm (INP 129.5, INN 153.8 ohm), extracted int1, `signoff sim signoff/darvox.toml sampler --corner slow` on commit e453098. The INN side reads 352 ohm at VCM against 338 ohm for INP, a small asymmetry of the drawn sides. The sign-off run's figures at every corner are in the README.
 
 ## What was not run
 
