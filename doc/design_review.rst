@@ -52,7 +52,10 @@ transistor cut, with block runs made to test them.
      - CLK and the strobe pass PD-gated buffers, pd resets every flip-flop, a 0.1 uA line for the
        logic in the PD budget, and the pd bench runs the synthesised logic as kit standard cells
        once its netlist exists.
-     - ``pd`` bench (row ``pd_current``); standard-cell logic in that bench is still open.
+     - ``pd`` bench (row ``pd_current``), with the routed logic as the kit's standard cells
+       (cir/darvox_logic_cells.spice). It reads 1.32 uA at fast, because the cells leak about
+       0.86 uA against the 0.1 uA line; the row stays pending until the logic is powered down
+       with PD (doc/notes/pd-logic-cells.md).
    * - R5
      - Start-up enable of the wrong polarity. The wake-up bench compared the bias with its own
        value at 20 us, so a dead bias met 1% at once.

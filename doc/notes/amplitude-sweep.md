@@ -1,6 +1,6 @@
 # Amplitude sweep of the loop model (generated)
 
-This file is written by `make sweep` (tcl/sweep.tcl), run on commit b6c0659. The loop model takes
+This file is written by `make sweep` (tcl/sweep.tcl), run on commit 3386e17. The loop model takes
 its parameters from the model bench at the slow corner (`signoff sim signoff/darvox.toml model
 --corner slow`), which derives them from its block runs, with the noise of the noise bench at
 85 C, a DAC unit sigma of 0.005 and dither of 0.05 of a quantiser step. Every

@@ -9,7 +9,7 @@ The pd bench (row pd_current) now runs the routed logic as the kit's standard-ce
 | Cells | Count | MOSFETs |
 |---|---|---|
 | logic (12 sg13g2_dfrbpq_1, 12 sg13g2_dlygate4sd3_1 hold delays, 19 buffers, 60 gates, one tie cell) | 104 | 940 |
-| decap (585 sg13g2_decap_8, 35 sg13g2_decap_4) | 620 | 1240 |
+| decap (585 sg13g2_decap_8, 35 sg13g2_decap_4), before the fill was changed | 620 | 1240 |
 | filler (41 sg13g2_fill_1, 31 sg13g2_fill_2) | 72 | 0 |
 
 No cell is dropped. The fillers are empty subcircuits in the kit's SPICE and are kept, so the netlist lists every placed cell. The platform places no tap cells. The routing parasitics are left out, which the power-down current does not depend on.
@@ -41,4 +41,11 @@ The cells leak far more than their budget line. The extra 4.2 uA is the leakage 
 
 This and the 0.5 uA of the analog blocks come to 4.76 uA, close to the 4.72 uA of the bench. The kit models agree with the kit's typical Liberty (tt, 1.2 V, 25 C) within 5% on sg13g2_decap_8, sg13g2_buf_1 and sg13g2_dfrbpq_1, so the figure is not a model fault. At the fast corner and 85 C these cells leak 8 (decap) to 65 (buffer) times their typical leakage, and the 0.1 uA logic line of the power-down budget has no room for that.
 
-The decaps come from the platform's default FILL_CELLS, which fills with sg13g2_decap_4 and sg13g2_decap_8 the 100 um core that the power ring needs around 104 cells. The fix we propose is to set FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2 alone in flow/config.mk, which removes 3.4 uA. The logic's own 0.86 uA then still leaves the macro at about 1.4 uA. Closing that needs the logic to draw less in power-down, for example by a header switch that powers the logic down with PD (every flip-flop is reset in PD, so no state is lost, but the outputs must then be clamped to their power-down levels), or fewer and smaller cells. Neither change has been made, and the row stays missed until one is.
+The decaps came from the platform's default FILL_CELLS, which fills with sg13g2_decap_4 and sg13g2_decap_8 the 100 um core that the power ring needs around 104 cells. flow/config.mk now sets FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2 alone, and the netlist holds no decap cell. tcl/logic_cells.tcl also starts the flow from empty folders, because the flow's own make did not rerun the fill step after the change of flow/config.mk.
+
+| Run | current_ua | vdd_ua | references_ua |
+|---|---|---|---|
+| `signoff sim signoff/darvox.toml pd --corner fast`, logic as cells with decap fill | 4.72 | 4.71 | 0.0099 |
+| the same, fillers only (commit 3386e17) | 1.32 | 1.31 | 0.0099 |
+
+The logic's own 0.86 uA still leaves the macro at 1.32 uA against 1 uA, so the pd_current row stays on the pending list. Closing it needs the logic to draw less in power-down. A header switch that powers the logic down with PD loses no state, since every flip-flop is reset in PD, but the logic's reset must then outlast the return of its supply, and the outputs must be held at their power-down levels; this changes the architecture and needs its own design review. Fewer and smaller cells cannot close it alone: the hold delay cells and the buffers together leak about 0.33 uA, and the hold margin of the flow keeps the fast-corner hold slack positive with its 5% derate.
