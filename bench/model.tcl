@@ -51,7 +51,7 @@ if {[catch {
     set drawn [area::drawn [file join $root build layout int1.gds]]
     set factor [expr {$drawn / [area::device_area [list [file join $root cir int1.spice] [file join $root cir ota1.spice]] int1]}]
     set areas [dict create int1_drawn $drawn logic_routed [area::logic_die]]
-    foreach cell {int2 quantizer bias phases} {
+    foreach cell {int2 quantizer bias phases logic_supply} {
         dict set areas ${cell}_estimated [expr {$factor * [area::device_area $env(SIGNOFF_NETLIST) $cell]}]
     }
 } message]} {

@@ -29,6 +29,9 @@ xw15 CLKO VSS cparasitic c=20f
 * The logic subcircuit has two views, and each whole-macro deck includes the one that it runs.
 * The XSPICE gates of cir/logic_gates_view.spice run much faster. The power-down deck takes the
 * routed standard cells of cir/logic_cells_view.spice, so that the logic's leakage is simulated.
-xlogic VDD VSS CLKO PD Q2 Q1 Q0 SEL2 SEL1 SEL0 RSTI DOUT1 DOUT0 READY logic
+* The logic runs from VDDL, which the supply switch opens and clamps to VSS in power-down, so
+* its leakage leaves the power-down current. Its reset RST outlasts PD until VDDL is up.
+xsupply VDD VSS PD VDDL RST logic_supply
+xlogic VDDL VSS CLKO RST Q2 Q1 Q0 SEL2 SEL1 SEL0 RSTI DOUT1 DOUT0 READY logic
 
 .ends darvox

@@ -67,26 +67,16 @@ module model_record;
     void'($value$plusargs("a2=%f", a2));
     void'($value$plusargs("k1=%f", k1));
     void'($value$plusargs("k2=%f", k2));
-    void'($value$plusargs("gain1_0=%f", gain1[0]));
-    void'($value$plusargs("gain1_1=%f", gain1[1]));
-    void'($value$plusargs("gain1_2=%f", gain1[2]));
-    void'($value$plusargs("gain2_0=%f", gain2[0]));
-    void'($value$plusargs("gain2_1=%f", gain2[1]));
-    void'($value$plusargs("gain2_2=%f", gain2[2]));
+    for (int index = 0; index < 3; index++) begin
+      void'($value$plusargs($sformatf("gain1_%0d=%%f", index), gain1[index]));
+      void'($value$plusargs($sformatf("gain2_%0d=%%f", index), gain2[index]));
+      void'($value$plusargs($sformatf("offset%0d=%%f", index), offset[index]));
+    end
     void'($value$plusargs("settle1=%f", settle1));
-    void'($value$plusargs("offset0=%f", offset[0]));
-    void'($value$plusargs("offset1=%f", offset[1]));
-    void'($value$plusargs("offset2=%f", offset[2]));
-    void'($value$plusargs("ronp0=%f", ron_p[0]));
-    void'($value$plusargs("ronp1=%f", ron_p[1]));
-    void'($value$plusargs("ronp2=%f", ron_p[2]));
-    void'($value$plusargs("ronp3=%f", ron_p[3]));
-    void'($value$plusargs("ronp4=%f", ron_p[4]));
-    void'($value$plusargs("ronn0=%f", ron_n[0]));
-    void'($value$plusargs("ronn1=%f", ron_n[1]));
-    void'($value$plusargs("ronn2=%f", ron_n[2]));
-    void'($value$plusargs("ronn3=%f", ron_n[3]));
-    void'($value$plusargs("ronn4=%f", ron_n[4]));
+    for (int index = 0; index < 5; index++) begin
+      void'($value$plusargs($sformatf("ronp%0d=%%f", index), ron_p[index]));
+      void'($value$plusargs($sformatf("ronn%0d=%%f", index), ron_n[index]));
+    end
     void'($value$plusargs("cs=%f", cs));
     void'($value$plusargs("noise_rms=%f", noise_rms));
     void'($value$plusargs("unit_sigma=%f", unit_sigma));

@@ -4,7 +4,7 @@ package require Tcl 8.6
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cell_files {
-        cir/bias.spice cir/phases.spice cir/ota1.spice cir/int1.spice
+        cir/bias.spice cir/phases.spice cir/logic_supply.spice cir/ota1.spice cir/int1.spice
         cir/ota2.spice cir/int2.spice cir/quantizer.spice
     }
     variable model_binary [file join $root build model obj model_record]

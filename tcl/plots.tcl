@@ -169,7 +169,7 @@ proc settling_plot {root images} {
     }
     chart::draw [file join $images int1_settling.png] \
         "Extracted int1 at slow: full DAC step into Ci1 (settle bench)" "Time from PH2 rise (ns)" "x1 differential (mV)" \
-        {-20 200} {-700 100} {0 50 70 100 150 200} {-700 -600 -500 -400 -300 -200 -100 0 100} 0 \
+        {-20 200} {-700 500} {0 50 70 100 150 200} {-700 -600 -400 -200 0 200 400} 0 \
         [list [list "blue" $points]]
 }
 

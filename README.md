@@ -6,8 +6,9 @@ It is a second-order, 4-level CIFF switched-capacitor delta-sigma modulator cloc
 capacitors with the input sampler and is linearised by data-weighted averaging (DWA). The
 accelerator gates the macro off between listening windows, so power-down and a bounded wake-up
 belong to the macro. Every analog block is hand-written SPICE on sg13_lv devices, and the logic
-is SystemVerilog, which runs in the whole-macro simulations as ngspice's own gates that Yosys
-synthesises from it.
+is SystemVerilog. It runs in the loop and wake-up simulations as ngspice's own gates that Yosys
+synthesises from it, and in the power-down simulation as the kit's standard cells of the routed
+block.
 
 ```
  INP/INN --+---------------------------------------------------+ 0.25 pF (u)
@@ -24,51 +25,59 @@ synthesises from it.
 
 ## Results
 
-Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit 0561bcb with an
-empty HOME, which passed in 1,774 s on 8 cores. The commits after it change only the pending
-list and the documents. int1 is simulated as its extracted layout (Magic, capacitance only) in
-every bench of both configurations; every other block is its schematic with estimated wire
-loads, and the logic runs as ngspice gates generated from the RTL. signoff's table reads
-"met on the schematic" for these rows; int1 in them is its extraction, as the layout key in
-signoff/darvox.toml sets.
+Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit RUNCOMMIT with an
+empty HOME, which passed in RUNSECONDS s on 8 cores. int1 is simulated as its extracted layout
+(Magic, capacitance only) in every bench of both configurations; every other block is its
+schematic with estimated wire loads. The whole-macro loop and wake-up decks run the logic as
+ngspice gates generated from the RTL, and the power-down deck runs the routed logic as the
+kit's standard cells. signoff's table reads "met on the schematic" for these rows; int1 in them
+is its extraction, as the layout key in signoff/darvox.toml sets. The sqndr and thd rows come
+from the loop model, whose parameters the model bench takes from block runs at the slow corner.
 
 `signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 125,185,
 int1.wiring_fF 3,837, the planted layout fault (one Cu unit on the other side's nets) caught by
 LVS.
 
-`signoff run signoff/darvox.toml`: SIGNOFF OPEN, 21 of 27 rows met; the six others are on the
-pending list. Only a last line of `SIGNOFF PASS` is signed off.
+`signoff run signoff/darvox.toml`: SIGNOFF OPEN, 23 of 27 rows met; the four others are on the
+pending list. All three planted faults of the configuration were caught. Only a last line of
+`SIGNOFF PASS` is signed off.
 
-| Row | Limit | Figure | Where | int1 | Status |
+| Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
-| settling_extracted (int1.toml) | at most 70 ns | 65.5 ns | slow | extracted | met |
-| function_tt | at most 0.02 FS | 0.0018 FS | tt, -0.5 FS | extracted | met |
-| function | at most 0.02 FS | 0.0019 FS | slow, 0 FS (fast -0.5 FS: 0.0019) | extracted | met |
-| power | at most 1.6 mW | 1.056 mW | tt (fast 1.734 mW, slow 0.629 mW, no row) | extracted | met |
-| pd_current | at most 1 uA | 0.50 uA | fast | extracted | met |
-| wakeup | at most 5 us | 4.46 us | all three corners | extracted | met |
-| settling | at most 70 ns | 65.5 ns | slow | extracted | met |
-| offset | within +-6 mV, 3 sigma | -4.38 mV | slow, 30 samples | extracted | met |
+| settling_extracted (int1.toml) | at most 70 ns | 65.5 ns | slow | extracted int1 | met |
+| function_tt | at most 0.02 FS | 0.0018 FS | tt, -0.5 FS | transistors, extracted int1 | met |
+| function | at most 0.02 FS | 0.0019 FS | slow, 0 FS (fast -0.5 FS: 0.0019) | transistors, extracted int1 | met |
+| agreement | at most 0.02 FS | 0.0019 FS | slow, 0 FS | model against transistors | met |
+| power | at most 1.6 mW | 1.056 mW | tt (fast 1.73 mW, slow 0.63 mW, no row) | transistors, extracted int1 | met |
+| pd_current | at most 1 uA | PDFIGURE uA | fast | transistors, extracted int1, logic as standard cells | met |
+| wakeup | at most 5 us | 4.46 us | all three corners | transistors, extracted int1 | met |
+| settling | at most 70 ns | 65.5 ns | slow | extracted int1 | met |
+| offset | within +-6 mV, 3 sigma | -4.38 mV | slow, 30 samples | extracted int1 | met |
+| sqndr | at least 88 dB | 85.1 dB | slow, -2 dBFS | model | missed, pending (out of reach, doc/notes/sqndr-attempts.md) |
+| thd | at most -90 dBc | -97.2 dBc | slow, -3 dBFS | model | met |
+| thd_stretch | at most -95 dBc | -97.2 dBc | slow | model | met (stretch) |
+| sqndr_stretch | at least 91 dB | 85.1 dB | slow | model | missed (stretch) |
 | ota1_stability | at least 60 deg | 66.4 deg | fast | OTA1 schematic | met |
 | ota1_cm_stability | at least 45 deg | 90.3 deg | slow | OTA1 schematic | met |
-| ota2_stability | at least 60 deg | 80.5 deg | fast | | met |
-| ota2_cm_stability | at least 45 deg | 98.9 deg | fast | | met |
-| startup | at most 1% | 0% | tt | | met |
-| dwa_bench, dwa_reset | 0 failures, 0 unknowns | 0, 0 | Icarus | | met |
-| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.203 ns, 0.021 ns | flow | | met |
-| dwa_route | 0 violations | 0 | flow | | met |
-| quantizer_static | 0 wrong codes | 0 | tt | | met |
-| sampler_tracking | at most 200 ohm | 119.3 ohm | slow | extracted | met |
-| strobe_order, phase_overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, tt | | met |
-| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 20.9, -39.3, -26.5 mV | tt, 30 samples | | missed, pending |
-| agreement, sqndr, thd and the stretch rows | | not measured | | | the model is not built, pending |
+| ota2_stability | at least 60 deg | 80.5 deg | fast | schematic | met |
+| ota2_cm_stability | at least 45 deg | 98.9 deg | fast | schematic | met |
+| startup | at most 1% | 0% | every corner | schematic | met |
+| dwa_bench, dwa_reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL | met |
+| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.203 ns, 0.021 ns | flow | routed logic | met |
+| dwa_route | 0 violations | 0 | flow | routed logic | met |
+| quantizer_static | 0 wrong codes | 0 | every corner | schematic | met |
+| sampler_tracking | at most 200 ohm | 153.8 ohm | slow, both inputs | extracted int1 | met |
+| strobe_order, phase_overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, tt | schematic | met |
+| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 20.9, -39.3, -26.5 mV | tt, 30 samples | schematic | missed, pending (out of reach) |
 
-The planted faults pointer_no_wrap (logic) and summing_plates_held (quantiser) were caught.
-The crossings of the ranges (doc/notes/crossings.md) and the loop at +-0.79 FS with the overload
-recovery (doc/notes/loop-input-range.md) are recorded runs outside CI. A loop run takes about
-8.5 to 10.5 minutes of one core in CI (doc/notes/loop-cpu-time.md), against a budget of 5.
-Block figures, with the runs that made them, are in doc/notes/, and the noise estimate before
-drawing is in doc/notes/noise-estimate.md.
+The planted faults pointer_no_wrap (logic), summing_plates_held (quantiser) and
+boot_cap_unmatched (the INP boot capacitor at 0.25 pF, which the thd row must catch) were
+caught. The amplitude sweep of the model (doc/notes/amplitude-sweep.md, `make sweep`) shows
+the loop stable to 0.91 FS at slow. The crossings of the ranges (doc/notes/crossings.md) and the
+loop at +-0.79 FS with the overload recovery (doc/notes/loop-input-range.md) are recorded runs
+outside CI. A loop run takes about 11 minutes of one core in CI (doc/notes/loop-cpu-time.md),
+against a budget of 5. doc/datasheet.md is the macro's datasheet; block figures, with the runs
+that made them, are in doc/notes/.
 
 ## Blocks
 
@@ -80,8 +89,9 @@ drawing is in doc/notes/noise-estimate.md.
 | bias | cir/bias.spice | constant-gm core with rppd, start-up, PD gating, VCMI, core-current probe |
 | phases | cir/phases.spice | PD-gated phase buffers, logic clock and comparator strobe |
 | logic | rtl/darvox_logic.sv | DWA pointer and SEL, wake-up sequencer, DOUT register |
-| top | cir/darvox.spice | the blocks, the wire estimates, and the logic as XSPICE gates (cir/darvox_logic_gates.spice, generated from the RTL by tcl/logic_gates.tcl with Yosys; primitives in cir/logic_primitives.spice) behind kit buffer cells |
-| loop model | model/darvox_model.sv | the loop's equations in real numbers around the logic itself, built with Verilator (so far ideal blocks, dither, DAC mismatch and white input noise) |
+| logic supply | cir/logic_supply.spice | PD-controlled header and clamp for the logic's supply VDDL, and the logic's reset stretched past PD |
+| top | cir/darvox.spice | the blocks, the wire estimates and one logic instance on VDDL, whose two views the decks choose: XSPICE gates (cir/logic_gates_view.spice with cir/darvox_logic_gates.spice, generated from the RTL by tcl/logic_gates.tcl with Yosys) or the routed standard cells (cir/logic_cells_view.spice with cir/darvox_logic_cells.spice, written from the flow by tcl/logic_cells.tcl) |
+| loop model | model/darvox_model.sv, bench/model.tcl, tcl/blocks.tcl | the loop's equations in real numbers around the logic itself, built with Verilator, with the parameters of block runs at the bench's corner (doc/notes/loop-model.md) |
 
 The macro pins are VDD, VSS, INP, INN, VREFP (0.9 V), VREFN (0.3 V), VCM (0.6 V), CLK, PH1,
 PH1E, PH2, PH2E, PD, DOUT[1:0] and READY. DOUT holds the quantiser level (0 to 3), so the
@@ -98,16 +108,21 @@ The project needs these tools, as installed on the chip machine image:
 - ngspice 45 with its XSPICE digital models, Yosys with read_slang, Icarus Verilog 13, Verilator 5, Magic,
   the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`,
   a Python with the klayout module at `$PYTHON_EXE` (it adds a layer that Magic leaves out of
-  the rppd cells, and draws the layout picture), and tclsh with tcllib.
+  the rppd cells, draws the layout picture and reads the drawn area), tclsh with tcllib, and
+  ImageMagick's `convert` for the datasheet plots (`make plots` only).
 
 ## Use
 
 ```
-make run         # the whole modulator at typical: mean codes and power for DC inputs 0 and +-0.5 FS
+make run         # the whole modulator at typical: mean codes, power and the model gap for DC inputs 0 and +-0.5 FS
 make test        # the project's own tests
 make layout      # the first integrator's GDS in build/layout
+make model       # the loop model, built with Verilator
 make gates       # renews the committed gate netlist of the logic from the RTL
-make weights     # the loop model over feedforward weights at -2 dBFS (doc/notes/weights-ideal.md)
+make cells-copy  # renews the committed standard-cell netlist of the routed logic
+make sweep       # the model bench at slow, then the amplitude and weight sweeps (doc/notes/amplitude-sweep.md)
+make plots       # the datasheet plots in doc/img, from the runs that make sweep leaves
+make weights     # the ideal loop model over feedforward weights at -2 dBFS (doc/notes/weights-ideal.md)
 make crossings   # every bench at the crossings of the ranges, outside CI (doc/notes/crossings.md)
 make range       # the loop at +-0.79 FS and the overload recovery, outside CI (doc/notes/loop-input-range.md)
 ```

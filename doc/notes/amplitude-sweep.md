@@ -1,6 +1,6 @@
 # Amplitude sweep of the loop model (generated)
 
-This file is written by `make sweep` (tcl/sweep.tcl), run on commit 3386e17. The loop model takes
+This file is written by `make sweep` (tcl/sweep.tcl), run on commit 64dc7db. The loop model takes
 its parameters from the model bench at the slow corner (`signoff sim signoff/darvox.toml model
 --corner slow`), which derives them from its block runs, with the noise of the noise bench at
 85 C, a DAC unit sigma of 0.005 and dither of 0.05 of a quantiser step. Every
@@ -73,3 +73,10 @@ The same parameters with other feedforward weights. Stable at 0.85 FS is the poi
 | 1.8 | 0.6 | 84.8 | -93.1 | 0.74, 0.60, 1.61 | yes |
 | 1.8 | 0.8 | 85.2 | -93.1 | 0.68, 0.84, 1.72 | yes |
 | 1.8 | 1.0 | 84.9 | -90.7 | 0.72, 0.97, 1.94 | yes |
+
+## Choice
+
+The best pair that is stable at 0.85 FS and keeps x2 within 1 FS is a1 = 1.2, a2 = 0.6, at
+85.7 dB. The weights as built read 85.1 dB in the amplitude sweep above.
+The weights stay at a1 = 1.7 and a2 = 0.8: the difference is within about two standard
+deviations of one seeded record, and neither pair reaches 88 dB (sqndr-attempts.md).

@@ -103,3 +103,12 @@ hours; the loop runs' CPU time still matters.
 
 A second run on a clean clone of commit 3a4182d, which changes only documents and the pending
 list, passed in 1,591 s with the same table of figures.
+
+With the loop model in the loop bench (commit 64dc7db), every loop run also simulates the
+blocks that the model takes its parameters from at its corner: OTA1, OTA2, the int1 settling
+bench and the comparator offset search, about 2.5 minutes. `bash .ci/run` on a clean clone of
+64dc7db with an empty HOME took 2,170 s on 8 cores. Its nine loop runs took 667 to 681 s each,
+the model run 260 s and the pd run, with the logic as standard cells, 421 s. The runs of the
+macro's configuration add up to 14,004 s under eight runs at a time, which puts a 2-core
+machine at about two hours, CI's limit; the CPU time is lower than that sum, since every run
+shared the cores, but it was not measured apart.

@@ -48,4 +48,15 @@ The decaps came from the platform's default FILL_CELLS, which fills with sg13g2_
 | `signoff sim signoff/darvox.toml pd --corner fast`, logic as cells with decap fill | 4.72 | 4.71 | 0.0099 |
 | the same, fillers only (commit 3386e17) | 1.32 | 1.31 | 0.0099 |
 
-The logic's own 0.86 uA still leaves the macro at 1.32 uA against 1 uA, so the pd_current row stays on the pending list. Closing it needs the logic to draw less in power-down. A header switch that powers the logic down with PD loses no state, since every flip-flop is reset in PD, but the logic's reset must then outlast the return of its supply, and the outputs must be held at their power-down levels; this changes the architecture and needs its own design review. Fewer and smaller cells cannot close it alone: the hold delay cells and the buffers together leak about 0.33 uA, and the hold margin of the flow keeps the fast-corner hold slack positive with its 5% derate.
+The logic's own 0.86 uA still left the macro at 1.32 uA against 1 uA (the sign-off run of commit 64dc7db read the same 1.3199 uA).
+
+## Switched logic supply
+
+The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS header of 40u/0.5u opens VDDL in power-down and an NMOS clamps it to VSS, so no logic output floats at mid-rail into the analog blocks, and a 2 pF MIM capacitor holds VDDL through a clock edge. The header leaks about 3 nA at fast and 85 C. Because the flip-flops lose their state with VDDL, the logic's reset RST is PD stretched by an rppd and MIM delay: it rises with PD and falls 12 to 19 ns after PD falls (ff at 85 C and ss at -20 C, run of the block alone), while VDDL is back within a nanosecond. The logic's outputs, RSTI among them, sit at 0 V in power-down, where the phases block holds every switch open anyway.
+
+| Run | current_ua | vdd_ua | references_ua |
+|---|---|---|---|
+| `signoff sim signoff/darvox.toml pd --corner fast`, switched logic supply | 0.478 | 0.437 | 0.041 |
+| `signoff sim signoff/darvox.toml wakeup --corner slow`, same | wake-up 4.459 us | | |
+
+The row is met. The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
