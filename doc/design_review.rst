@@ -5,7 +5,9 @@ The plan was reviewed against the specification before design work started, by r
 worked concrete cases through it. Each finding below has a failing case, a fix and the run that
 covers it. A second set of cases (S1 to S3) came from a later reading of the plan; nothing in it
 was simulated before it was entered here. The cases D1 to D7 came from a review of the first
-transistor cut, with block runs made to test them.
+transistor cut, with block runs made to test them. D8 came from the power-down run with the
+logic as standard cells, and D9 to D12 from a review of its fix, which ran the new block with
+the routed cells at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +177,51 @@ transistor cut, with block runs made to test them.
      - ``noise`` bench, doc/notes/noise-estimate.md, the model bench (85.1 dB at slow) and
        ``make sweep``; three recorded attempts (doc/notes/sqndr-attempts.md) reach at most
        87.1 dB, so the ``sqndr`` row stays pending until the chopper is reviewed and built.
+   * - D8
+     - The pd bench with the routed logic as the kit's standard cells, at fast, 1.32 V and 85 C:
+       4.72 uA, and 1.32 uA once the flow's decap fill was left out, because the 104 cells leak
+       about 0.86 uA against the 0.1 uA line of the budget.
+     - serious
+     - The logic runs from its own supply VDDL (cir/logic_supply.spice): a PMOS header opened by
+       PD, an NMOS clamp that holds VDDL at VSS in power-down, and 2 pF of MIM capacitance. The
+       logic's reset is PD stretched by 12 to 19 ns, so the flip-flops leave reset after VDDL
+       is back. This change of the architecture was reviewed on its own, with the cases D9 to
+       D12.
+     - ``pd`` bench (0.478 uA at fast), ``wakeup`` bench at every corner, and the loop runs.
+   * - D9
+     - A PD pulse of 6 to 16 ns at ss, 1.08 V, -20 C. The delay capacitor of the reset stretch
+       charged only partly through its resistor, so RST fell 0.4 to 2.3 ns after PD, while
+       VDDL needs about 2.5 ns to return: the flip-flops could leave reset on a supply that is
+       not back.
+     - moderate
+     - A PMOS fills the delay capacitor within about a nanosecond while PD is high, so any PD
+       pulse gets the whole stretch (a 6 ns pulse: RST falls 12.3 ns after PD at ff, 19.2 ns at
+       ss).
+     - Runs of the block alone at ff and ss; not a signoff row.
+   * - D10
+     - Power-down with a keeper or pull-up on READY at the accelerator. READY, DOUT and the other
+       logic outputs are held low only by the off devices of buffers on the clamped VDDL, and
+       1 nA lifted READY to 0.34 V at ss. RSTI is low in power-down, where the architecture had
+       it high; the analog blocks do not depend on it, since every switch is open.
+     - minor
+     - Not fixed: output gates on VDD, qualified by the stretched reset, are the planned fix.
+       Until then the datasheet asks the accelerator to qualify READY and DOUT with PD and to
+       put no keeper or pull-up on them.
+     - doc/datasheet.md, integration notes.
+   * - D11
+     - The flow times the logic at 1.08 V, while VDDL drops by 59 mV at a clock edge at ss. Edges
+       from the quantiser code to SEL arrived up to 124 ps later than on an ideal supply, so the
+       slack at slow is nearer 0.17 ns than the 0.26 ns of the flow.
+     - minor
+     - Not fixed: the slack stays positive. A voltage derate for the header drop, or a wider
+       header, is the fix if the margin shrinks.
+     - ``dwa_flow`` bench, with the drop not counted.
+   * - D12
+     - The 2 pF capacitor of VDDL was one 36.5 um cap_cmim, over the 30 um that the kit's Magic
+       generator takes.
+     - minor
+     - Two 1 pF units.
+     - cir/logic_supply.spice; the block is not drawn yet.
 
 Not a fault: the CPU time of the loop run. Each DC input is a run of its own, so the three inputs
 run in parallel.

@@ -63,13 +63,13 @@ inside the macro, so PH1 and PH2 must never overlap, and the edges must be clean
 
 | Mode | Condition | Behaviour |
 |---|---|---|
-| power-down | PD high | every bias current is zero, the ladder is open, every switch is open, CLK and the strobe stop inside the macro, every flip-flop is reset, READY is low |
-| wake-up | PD falls | the bias starts, both integrators are held in reset while their output common modes settle, and the sequencer counts two synchroniser stages and 26 clocks |
+| power-down | PD high | every bias current is zero, the ladder is open, every switch is open, CLK and the strobe stop inside the macro, the logic's supply is switched off and its reset held, READY and DOUT are not driven (held near VSS) |
+| wake-up | PD falls | the logic's supply returns within 3 ns and its reset ends 12 to 19 ns after PD, the bias starts, both integrators are held in reset while their output common modes settle, and the sequencer counts two synchroniser stages and 26 clocks |
 | reset | READY low | both integrators' differential outputs and inputs are shorted, the DWA pointer is zero |
 | conversion | READY high | one DOUT code a clock |
 
-Power-up rule: VDD must ramp with PD high. The logic has no power-on reset of its own, and the
-rising edge of PD resets it.
+Power-up rule: VDD must ramp with PD high. The logic has no power-on reset of its own; PD
+holds it in reset and keeps its supply off.
 
 ## Integration
 
@@ -81,6 +81,9 @@ rising edge of PD resets it.
   sampler's tracking error, which the THD figure carries.
 - CLK and the four phases were driven through 50 ohm with 0.2 ns edges. PH1 and PH2 must not
   overlap, and PH1E and PH2E must fall 1 ns before their phases.
+- READY, DOUT and the macro's other logic outputs are not driven in power-down: their buffers
+  sit on the switched logic supply, which is clamped to VSS. Qualify READY and DOUT with PD,
+  and put no keeper or pull-up on them.
 - Hold PD high while VDD ramps. After PD falls, wait for READY before using DOUT; the first code
   counted in the benches is the one registered a clock after READY rises.
 - The input is stable to 0.91 FS with slow-corner parameters in the model (the specification
