@@ -73,7 +73,7 @@ layout-png: build/layout/int1.gds
 	$(PYTHON_EXE) layout/png.py build/layout/int1.gds doc/img/int1_layout.png
 
 # WHOLE MODULATOR AT ONE CORNER
-run: rtl layout
+run: rtl model layout
 	$(SIGNOFF) sim signoff/darvox.toml loop --corner $(CORNER)
 
 # CROSSINGS OF THE RANGES AND INPUT RANGE

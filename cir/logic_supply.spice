@@ -3,8 +3,7 @@
 * SUPPLY SWITCH
 XMH VDDL PD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=13.6p pd=47.6u ps=93.6u ; about 200 ohm on at slow, a few nA off at fast and 85 C
 XMCL VDDL PD VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; holds the logic supply at VSS in power-down, so no logic output floats at mid-rail
-XCD0 VDDL VSS cap_cmim w=25.82u l=25.82u ; 2 pF in two units keeps the logic supply within about 60 mV through a clock edge
-XCD1 VDDL VSS cap_cmim w=25.82u l=25.82u ; matched to XCD0
+XCD VDDL VSS cap_cmim w=36.5u l=36.5u ; 2 pF keeps the logic supply within about 60 mV through a clock edge
 
 * RESET STRETCH
 * RST rises with PD at once and falls 12 to 19 ns after PD, so the flip-flops leave reset only

@@ -220,7 +220,10 @@ the routed cells at ss and ff.
      - The 2 pF capacitor of VDDL was one 36.5 um cap_cmim, over the 30 um that the kit's Magic
        generator takes.
      - minor
-     - Two 1 pF units.
+     - Not fixed yet: two 1 pF units are the fix when the block is drawn. With them in the
+       schematic, together with the fix of D9, the pd run at fast stopped on a time step too
+       small at 4.73 us and READY rose two clocks early; that was not traced, and the schematic
+       keeps one 2 pF unit until it is.
      - cir/logic_supply.spice; the block is not drawn yet.
 
 Not a fault: the CPU time of the loop run. Each DC input is a run of its own, so the three inputs

@@ -25,8 +25,10 @@ block.
 
 ## Results
 
-Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit RUNCOMMIT with an
-empty HOME, which passed in RUNSECONDS s on 8 cores. int1 is simulated as its extracted layout
+Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit ff547dd with an
+empty HOME, which passed in 2,308 s on 8 cores. The commits after it fill the reset stretch's
+delay capacitor while PD is high (design review D9), which moved pd_current to 0.482 uA in a
+`signoff sim` run at fast, and change documents and one make dependency. int1 is simulated as its extracted layout
 (Magic, capacitance only) in every bench of both configurations; every other block is its
 schematic with estimated wire loads. The whole-macro loop and wake-up decks run the logic as
 ngspice gates generated from the RTL, and the power-down deck runs the routed logic as the
@@ -45,11 +47,11 @@ pending list. All three planted faults of the configuration were caught. Only a 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
 | settling_extracted (int1.toml) | at most 70 ns | 65.5 ns | slow | extracted int1 | met |
-| function_tt | at most 0.02 FS | 0.0018 FS | tt, -0.5 FS | transistors, extracted int1 | met |
-| function | at most 0.02 FS | 0.0019 FS | slow, 0 FS (fast -0.5 FS: 0.0019) | transistors, extracted int1 | met |
-| agreement | at most 0.02 FS | 0.0019 FS | slow, 0 FS | model against transistors | met |
+| function_tt | at most 0.02 FS | 0.0019 FS | tt, -0.5 FS | transistors, extracted int1 | met |
+| function | at most 0.02 FS | 0.0020 FS | fast, -0.5 FS | transistors, extracted int1 | met |
+| agreement | at most 0.02 FS | 0.0020 FS | fast, -0.5 FS | model against transistors | met |
 | power | at most 1.6 mW | 1.056 mW | tt (fast 1.73 mW, slow 0.63 mW, no row) | transistors, extracted int1 | met |
-| pd_current | at most 1 uA | PDFIGURE uA | fast | transistors, extracted int1, logic as standard cells | met |
+| pd_current | at most 1 uA | 0.478 uA | fast | transistors, extracted int1, logic as standard cells | met |
 | wakeup | at most 5 us | 4.46 us | all three corners | transistors, extracted int1 | met |
 | settling | at most 70 ns | 65.5 ns | slow | extracted int1 | met |
 | offset | within +-6 mV, 3 sigma | -4.38 mV | slow, 30 samples | extracted int1 | met |

@@ -88,11 +88,13 @@ holds it in reset and keeps its supply off.
   counted in the benches is the one registered a clock after READY rises.
 - The input is stable to 0.91 FS with slow-corner parameters in the model (the specification
   asks for 0.79 FS, the architecture for 0.85 FS). Above that the second integrator leaves its
-  range, and the loop recovers once the input returns inside it.
+  range. In the transistor runs of the note "Loop over its input range" the loop recovered
+  at once from an input of +1.0 FS.
 
 ## Electrical characteristics
 
-Every row of the specification, from the sign-off run RUNNAME. "Transistors" are the schematic
+Every row of the specification, from the sign-off run (`bash .ci/run` on a clean clone of commit
+ff547dd). "Transistors" are the schematic
 blocks with junction areas and estimated wire loads around the extracted first integrator;
 "extracted" is the first integrator's drawn layout with its extracted capacitance; "model" is
 the loop model with parameters from block runs at the slow corner. The corners are tt (1.2 V,
@@ -106,24 +108,30 @@ passives).
 | SQNDR, stretch | at least 91 dB | 85.1 dB, not met | slow | model |
 | THD, stretch | at most -95 dBc | -97.2 dBc | slow | model |
 | Supply power | at most 1.6 mW | 1.056 mW | tt | transistors |
-| Power-down current | at most 1 uA | PDFIGURE uA | fast | transistors, extracted int1, logic as standard cells |
+| Power-down current | at most 1 uA | 0.478 uA (0.482 uA with the fix of review case D9) | fast | transistors, extracted int1, logic as standard cells |
 | Wake-up, PD release to READY with bias and common modes settled | at most 5 us | 4.46 us | every corner | transistors |
 | First integrator settling to 0.1% of a full DAC step | at most 70 ns | 65.5 ns | slow | extracted |
 | First integrator input-referred offset, 3 sigma, untrimmed | within +-6 mV | -4.38 mV | slow (tt -4.14, fast -4.11 mV) | extracted, 30 samples |
-| Mean output code against DC input of 0, +-0.5 FS | within 0.02 FS | 0.0019 FS | every corner | transistors |
-| Model against transistors on the mean output code | within 0.02 FS | 0.0019 FS | every corner | model and transistors |
+| Mean output code against DC input of 0, +-0.5 FS, typical | within 0.02 FS | 0.0019 FS | tt, -0.5 FS | transistors |
+| Mean output code against DC input of 0, +-0.5 FS | within 0.02 FS | 0.0020 FS | fast, -0.5 FS | transistors |
+| Model against transistors on the mean output code | within 0.02 FS | 0.0020 FS | fast, -0.5 FS | model and transistors |
 | Comparator offset at the summing node, 3 sigma | within 10 mV | 20.9, -39.3, -26.5 mV, not met | tt | transistors, 30 samples |
 | Input switch resistance spread over +-0.85 FS | at most 200 ohm | 153.8 ohm | slow | extracted |
 | OTA1 phase margin, differential and common mode | at least 60, 45 deg | 66.4, 90.3 deg | fast, slow | transistors |
 | OTA2 phase margin, differential and common mode | at least 60, 45 deg | 80.5, 98.9 deg | fast | transistors |
 | Bias error 5 us after a 1 or 100 us supply ramp | at most 1% | 0% | every corner | transistors |
+| Static quantiser code for fixed u, x1 and x2 | 0 wrong codes | 0 | every corner | transistors |
+| Strobe after the top-plate phase, phase overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, every corner | transistors |
+| Logic testbench failures and unknown outputs after reset | 0, 0 | 0, 0 | | RTL in Icarus |
 | Logic slack at the slow and fast library corners, 5% derate | at least 0 ns | 0.203, 0.021 ns | flow | routed logic |
+| Logic routing and DRC violations | 0 | 0 | flow | routed logic |
 
-Three rows are not met. The SQNDR is short because OTA1's flicker noise is in band; the noise
-bench at 85 C puts the in-band input noise at -87.8 dBFS, an estimate from .noise and kT/C, and
-the model reads -87.9 dBFS for the same noise (sqndr-attempts.md). The comparator offsets are
-more than twice their budget, and a part at the 3 sigma offsets loses about 5 dB of SQNDR and
-reads -83.5 dBc of THD at -3 dBFS in the model (quantizer-comparator-offset.md); the SQNDR and
+The SQNDR row, its stretch row and the three comparator offset rows are not met. The SQNDR is
+short because OTA1's flicker noise is in band. The noise bench at 85 C puts the in-band input
+noise at -87.8 dBFS, an estimate from .noise and kT/C, and the model reads -87.9 dBFS for the
+same noise (engineering note "SQNDR below 88 dB"). The comparator offsets are more than twice
+their budget. A part at the 3 sigma offsets loses about 5 dB of SQNDR and reads -83.5 dBc of THD
+at -3 dBFS in the model (note "Quantizer comparator offset over budget"), while the SQNDR and
 THD rows above take the offsets of nominal devices.
 
 ### Power at each corner
@@ -146,18 +154,19 @@ peaks at -2 to -1.8 dBFS. At -2 dBFS the sampled x1, x2 and y reach 0.66, 0.75 a
 
 ![Model spectrum at -2 dBFS](img/model_spectrum.png)
 
-The spectrum is the model's record of 65536 codes at -2 dBFS at the slow corner, Hann window,
-one point per bin; the noise shaping of the second-order loop rises at 40 dB a decade above the
-band. Both plots come from `make sweep` and `make plots` (the model bench at slow, commit
-SWEEPCOMMIT).
+The spectrum is the model's record of 65536 codes at -2 dBFS at the slow corner with a Hann
+window, and each pixel column shows the largest bin that falls in it. The shaped quantisation
+noise rises at 40 dB a decade above the band. Both plots come from `make sweep` on commit 64dc7db (the model bench at slow and the sweep
+that follows it) and `make plots`.
 
 ### Settling
 
 ![Extracted first integrator settling at slow](img/int1_settling.png)
 
-The settle bench at slow (extracted int1): every DAC unit to one reference from a zero input,
-so x1 steps by 0.6 V differential. It stays within 0.1% of the step from 65.5 ns after PH2
-rises; at the end of a clocked PH2 (77.4 ns) 290 ppm of the step is left, which the model takes.
+The settle bench at slow (extracted int1), rerun by `make plots` on commit ff547dd: every DAC
+unit to one reference from a zero input, so x1 steps by 0.6 V differential. It stays within
+0.1% of the step from 65.5 ns after PH2 rises. At the end of a clocked PH2 (77.4 ns) 290 ppm of
+the step is left, which the model takes.
 
 ## Area
 
@@ -169,8 +178,8 @@ rises; at the end of a clocked PH2 (77.4 ns) 290 ppm of the step is left, which 
 | quantiser | 24,448 | estimated |
 | bias | 20,132 | estimated |
 | phases | 825 | estimated |
-| logic supply | LSAREA | estimated |
-| total | TOTALAREA | drawn int1 plus estimates |
+| logic supply | 10,763 | estimated |
+| total | 229,980 | drawn int1 plus estimates |
 
 An estimate is a block's device area times 5.6, the ratio of the drawn first integrator to the
 device area of its own schematic. The figures are the model bench's at slow in the sign-off

@@ -78,5 +78,14 @@ the ratio of the drawn int1 to its schematic's device area).
 | comparator offsets | +0.058, +0.000, -0.035 FS of y |
 
 The SQNDR misses 88 dB because of OTA1's flicker noise (sqndr-attempts.md). THD meets -90 dBc
-and the -95 dBc stretch figure. A loop bench run at tt and +0.5 FS gave a model gap of
-1.7e-5 FS, both mean codes within 2e-5 of the input.
+and the -95 dBc stretch figure.
+
+## Agreement
+
+In the sign-off run of commit ff547dd the model gap is at most 0.0020 FS (fast, -0.5 FS) against
+the 0.02 FS of the row. Without noise or dither the model's mean code over the 128 clocks equals
+the DC input to the nine digits printed at every point, so each gap is the transistors' own code
+error. The sampled state peaks differ more: at +-0.5 FS the transistors' x1 reaches 0.45 to 0.56
+FS at the end of PH2, the model's 0.33 FS. At 0 FS both are near 0.35 FS. We have not traced the
+difference; the first clocks after READY, where the two start from the reset state with
+different quantiser inputs, are the first place to look.

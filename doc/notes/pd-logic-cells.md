@@ -59,4 +59,4 @@ The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS hea
 | `signoff sim signoff/darvox.toml pd --corner fast`, switched logic supply | 0.478 | 0.437 | 0.041 |
 | `signoff sim signoff/darvox.toml wakeup --corner slow`, same | wake-up 4.459 us | | |
 
-The row is met. The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
+The row is met. With the delay capacitor filled while PD is high (design review D9), the same run read 0.482 uA (vdd_ua 0.441) and READY rose at 4.893 us, as before. With that fix and the 2 pF split into two 1 pF units, the run at fast stopped on a time step too small at 4.73 us, after READY had risen two clocks early (4.568 us), in the sign-off run of commit 9b14e16; the same deck with either change alone ran through. The cause was not traced, and the schematic keeps one 2 pF unit. The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
