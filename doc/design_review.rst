@@ -194,10 +194,12 @@ the routed cells at ss and ff.
        VDDL needs about 2.5 ns to return: the flip-flops could leave reset on a supply that is
        not back.
      - moderate
-     - A PMOS fills the delay capacitor within about a nanosecond while PD is high, so any PD
-       pulse gets the whole stretch (a 6 ns pulse: RST falls 12.3 ns after PD at ff, 19.2 ns at
-       ss).
-     - Runs of the block alone at ff and ss; not a signoff row.
+     - Not fixed. A PMOS that fills the delay capacitor while PD is high gave the whole stretch
+       to a 6 ns pulse in runs of the block alone (RST fell 12.3 ns after PD at ff, 19.2 ns at
+       ss), but in the macro the loop run at tt stopped on a time step too small at the PD
+       release (0.436 us), so it is not in the schematic until that is traced. The datasheet
+       asks for PD pulses of at least 25 ns, which the review showed to be safe at ss.
+     - Runs of the block alone at ff and ss; the sign-off run of commit cfffa0e.
    * - D10
      - Power-down with a keeper or pull-up on READY at the accelerator. READY, DOUT and the other
        logic outputs are held low only by the off devices of buffers on the clamped VDDL, and
@@ -221,9 +223,9 @@ the routed cells at ss and ff.
        generator takes.
      - minor
      - Not fixed yet: two 1 pF units are the fix when the block is drawn. With them in the
-       schematic, together with the fix of D9, the pd run at fast stopped on a time step too
-       small at 4.73 us and READY rose two clocks early; that was not traced, and the schematic
-       keeps one 2 pF unit until it is.
+       schematic, together with the PMOS tried for D9, the pd run at fast stopped on a time step
+       too small at 4.73 us after READY had risen two clocks early; that was not traced, and
+       the schematic keeps one 2 pF unit until it is.
      - cir/logic_supply.spice; the block is not drawn yet.
 
 Not a fault: the CPU time of the loop run. Each DC input is a run of its own, so the three inputs

@@ -26,9 +26,9 @@ block.
 ## Results
 
 Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit ff547dd with an
-empty HOME, which passed in 2,308 s on 8 cores. The commits after it fill the reset stretch's
-delay capacitor while PD is high (design review D9), which moved pd_current to 0.482 uA in a
-`signoff sim` run at fast, and change documents and one make dependency. int1 is simulated as its extracted layout
+empty HOME, which passed in 2,308 s on 8 cores. The commits after it change documents,
+comments and one make dependency; a fix tried for design review case D9 is out again (see the
+review). int1 is simulated as its extracted layout
 (Magic, capacitance only) in every bench of both configurations; every other block is its
 schematic with estimated wire loads. The whole-macro loop and wake-up decks run the logic as
 ngspice gates generated from the RTL, and the power-down deck runs the routed logic as the

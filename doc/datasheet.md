@@ -84,6 +84,8 @@ holds it in reset and keeps its supply off.
 - READY, DOUT and the macro's other logic outputs are not driven in power-down: their buffers
   sit on the switched logic supply, which is clamped to VSS. Qualify READY and DOUT with PD,
   and put no keeper or pull-up on them.
+- Keep every PD pulse at least 25 ns long. A shorter pulse can end the logic's reset before its
+  switched supply is back.
 - Hold PD high while VDD ramps. After PD falls, wait for READY before using DOUT; the first code
   counted in the benches is the one registered a clock after READY rises.
 - The input is stable to 0.91 FS with slow-corner parameters in the model (the specification
@@ -108,7 +110,7 @@ passives).
 | SQNDR, stretch | at least 91 dB | 85.1 dB, not met | slow | model |
 | THD, stretch | at most -95 dBc | -97.2 dBc | slow | model |
 | Supply power | at most 1.6 mW | 1.056 mW | tt | transistors |
-| Power-down current | at most 1 uA | 0.478 uA (0.482 uA with the fix of review case D9) | fast | transistors, extracted int1, logic as standard cells |
+| Power-down current | at most 1 uA | 0.478 uA | fast | transistors, extracted int1, logic as standard cells |
 | Wake-up, PD release to READY with bias and common modes settled | at most 5 us | 4.46 us | every corner | transistors |
 | First integrator settling to 0.1% of a full DAC step | at most 70 ns | 65.5 ns | slow | extracted |
 | First integrator input-referred offset, 3 sigma, untrimmed | within +-6 mV | -4.38 mV | slow (tt -4.14, fast -4.11 mV) | extracted, 30 samples |

@@ -59,4 +59,8 @@ The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS hea
 | `signoff sim signoff/darvox.toml pd --corner fast`, switched logic supply | 0.478 | 0.437 | 0.041 |
 | `signoff sim signoff/darvox.toml wakeup --corner slow`, same | wake-up 4.459 us | | |
 
-The row is met. With the delay capacitor filled while PD is high (design review D9), the same run read 0.482 uA (vdd_ua 0.441) and READY rose at 4.893 us, as before. With that fix and the 2 pF split into two 1 pF units, the run at fast stopped on a time step too small at 4.73 us, after READY had risen two clocks early (4.568 us), in the sign-off run of commit 9b14e16; the same deck with either change alone ran through. The cause was not traced, and the schematic keeps one 2 pF unit. The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
+The row is met.
+
+Design review case D9 showed that a PD pulse shorter than about 16 ns ends the reset before VDDL is back, because the delay capacitor charges only through its resistor. A PMOS that fills the capacitor while PD is high fixed that in runs of the block alone, and the pd run at fast read 0.482 uA with it. In the macro, though, the loop run at tt stopped on a time step too small at the PD release (sign-off run of commit cfffa0e), and with the 2 pF also split into two 1 pF units the pd run at fast stopped at 4.73 us after READY had risen two clocks early (commit 9b14e16). Neither was traced, so the schematic is back to the block as reviewed, and the datasheet asks for PD pulses of at least 25 ns.
+
+The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
