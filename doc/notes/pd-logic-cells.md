@@ -52,7 +52,7 @@ The logic's own 0.86 uA still left the macro at 1.32 uA against 1 uA (the sign-o
 
 ## Switched logic supply
 
-The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS header of 40u/0.5u (about 200 ohm at slow) opens VDDL in power-down and an NMOS clamps it to VSS, and 2 pF of MIM capacitance holds VDDL within about 60 mV through a clock edge at slow. The block draws about 18 nA at fast and 85 C in power-down. Because the flip-flops lose their state with VDDL, the logic's reset RST is PD stretched by an rppd and MIM delay: it rises with PD and falls 12 to 19 ns after PD falls (ff at 85 C and ss at -20 C, runs of the block alone), while VDDL is back within 3 ns. A PMOS fills the delay capacitor while PD is high, so a short PD pulse gets the whole stretch as well. The logic's outputs, RSTI among them, are held low in power-down only by the off devices of the clamped buffers (design review D10), where the phases block holds every switch open anyway.
+The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS header of 40u/0.5u (about 200 ohm at slow) opens VDDL in power-down and an NMOS clamps it to VSS, and 2 pF of MIM capacitance holds VDDL within about 60 mV through a clock edge at slow. The block draws about 13.5 nA at fast and 85 C in power-down. Because the flip-flops lose their state with VDDL, the logic's reset RST is PD stretched by an rppd and MIM delay: it rises with PD and falls 12 to 19 ns after PD falls (ff at 85 C and ss at -20 C, runs of the block alone), while VDDL is back within 3 ns. The logic's outputs, RSTI among them, are held low in power-down only by the off devices of the clamped buffers (design review D10), where the phases block holds every switch open anyway.
 
 | Run | current_ua | vdd_ua | references_ua |
 |---|---|---|---|
