@@ -53,9 +53,14 @@ foreach {corner library} [list slow sg13g2_stdcell_slow_1p08V_125C.lib fast sg13
         puts stderr "timing report at $corner printed no therm to sel delay: $log"
         exit 1
     }
+    if {![regexp -line {^clk_to_chop = (\S+)$} $log -> chop]} {
+        puts stderr "timing report at $corner printed no clock to chop delay: $log"
+        exit 1
+    }
     puts "setup_${corner}_ns = $setup"
     puts "hold_${corner}_ns = $hold"
     puts "slack_${corner}_ns = [expr {min($setup, $hold)}]"
     puts "therm_to_sel_${corner}_ns = $path"
+    puts "clk_to_chop_${corner}_ns = $chop"
 }
 puts "drc_violations = $violations"

@@ -18,7 +18,7 @@ set_input_delay $therm_arrival -clock clk [get_ports {therm[*]}]
 set_output_delay [expr {$period - $sel_required}] -clock clk [get_ports {sel[*]}]
 
 # OTHER PORTS
-set_output_delay [expr {$period * 0.2}] -clock clk [get_ports {dout[*] ready rsti}]
+set_output_delay [expr {$period * 0.2}] -clock clk [get_ports {dout[*] ready rsti chop}]
 set_input_transition 0.2 [all_inputs]
 set_load 0.02 [all_outputs]
 

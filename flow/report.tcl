@@ -20,3 +20,10 @@ puts "hold_slack = [expr {1e9 * [sta::worst_slack_cmd min]}]"
 set ends [find_timing_paths -from [get_ports {therm[*]}] -to [get_ports {sel[*]}] -path_delay max]
 set points [get_property [lindex $ends 0] points]
 puts "therm_to_sel = [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]"
+
+# CLOCK TO CHOP
+# CHOP must flip at the start of PH1, well before PH2 rises at mid-period: its latest arrival
+# after the rising clock edge, clock tree included.
+set ends [find_timing_paths -to [get_ports chop] -path_delay max]
+set points [get_property [lindex $ends 0] points]
+puts "clk_to_chop = [get_property [lindex $points end] arrival]"

@@ -1,4 +1,4 @@
-// DWA pointer, wake-up sequencer and output register of the Darvox modulator.
+// DWA pointer, chopper toggle, wake-up sequencer and output register of the Darvox modulator.
 `timescale 1ns / 1ns
 
 module darvox_logic (
@@ -6,6 +6,7 @@ module darvox_logic (
   input  logic       pd,
   input  logic [2:0] therm,   // quantiser thermometer code, held from the strobe
   output logic [2:0] sel,     // DAC units driven to VREFP in the coming PH2
+  output logic       chop,    // OTA1 chopper state, flips on every clock
   output logic       rsti,
   output logic [1:0] dout,
   output logic       ready
@@ -36,6 +37,14 @@ module darvox_logic (
   end
 
   assign rsti = !ready;
+
+  // CHOPPER
+  // Free-running from the PD release, so CHOP is low at READY (28 edges) and flips at the start
+  // of every PH1, never in PH2.
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) chop <= 1'b0;
+    else    chop <= !chop;
+  end
 
   // DATA-WEIGHTED AVERAGING
   assign level = {1'b0, therm[0]} + {1'b0, therm[1]} + {1'b0, therm[2]};

@@ -15,7 +15,7 @@ file mkdir $work
 set kit_spice [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # Port order of the netlist, as the logic instance of the top wires it
-set ports {VDD VSS clk pd therm_2 therm_1 therm_0 sel_2 sel_1 sel_0 rsti dout_1 dout_0 ready}
+set ports {VDD VSS clk pd therm_2 therm_1 therm_0 sel_2 sel_1 sel_0 chop rsti dout_1 dout_0 ready}
 
 # FLOW
 # NUM_CORES is fixed so that the netlist does not follow the core count of the host. The flow's
@@ -100,6 +100,37 @@ set f [open $work/yosys.spice]
 set text [read $f]
 close $f
 # Yosys writes a pin that the netlist leaves out as constant_zero and an empty one as _NC.
+# Clock tree synthesis may add dummy loads (instances clkload*, an inverter or buffer on a clock
+# net whose output is open by design) to balance the tree. The open output of each becomes a node
+# of its own; any other open pin or constant is an error.
+set f [open $work/routed.v]
+set dummy_types [lmap {match type} [regexp -all -inline -line {^\s*(sg13g2_\w+)\s+clkload\d+\s} [read $f]] { set type }]
+close $f
+set open_outputs 0
+set named {}
+foreach line [split $text \n] {
+    if {[regexp {_NC\d+} $line]} {
+        set words [regexp -all -inline {\S+} $line]
+        set type [lindex $words end]
+        set nodes [lrange $words 1 end-1]
+        set pins [expr {[dict exists $subcircuits $type] ? [dict get $subcircuits $type] : {}}]
+        set open [lsearch -all -regexp $nodes {^_NC\d+$}]
+        set input [lsearch -exact $pins A]
+        if {$type ni $dummy_types || [llength $open] != 1 || [lindex $pins [lindex $open 0]] ni {X Y}
+            || $input < 0 || ![string match clknet_* [lindex $nodes $input]]} {
+            puts stderr "the routed netlist has an open pin outside a clock dummy load: $line"
+            exit 1
+        }
+        incr open_outputs
+        set line [regsub {_NC(\d+)} $line {clkload_open\1}]
+    }
+    lappend named $line
+}
+set text [join $named \n]
+if {$open_outputs != [llength $dummy_types]} {
+    puts stderr "[llength $dummy_types] clock dummy loads in the routed netlist, $open_outputs open outputs"
+    exit 1
+}
 if {[regexp {constant_(one|zero)|_NC\d+} $text]} {
     puts stderr "the routed netlist has a constant or an open pin, see $work/yosys.spice"
     exit 1

@@ -26,20 +26,20 @@ proc rtl_outputs {} {
     global root work codes clocks period
     set lines {}
     lappend lines "`timescale 1ns / 1ps" "module gates_tb;" \
-        "  logic clk = 0, pd = 0; logic \[2:0\] therm = 0; logic \[2:0\] sel; logic rsti, ready;" \
+        "  logic clk = 0, pd = 0; logic \[2:0\] therm = 0; logic \[2:0\] sel; logic chop, rsti, ready;" \
         "  logic \[1:0\] dout;" "  darvox_logic dut (.*);" \
         "  always #[expr {$period / 2}] clk = ~clk;" "  initial begin" "    #10;"
     for {set k 0} {$k < $clocks} {incr k} {
         # clk rises at 50 + k*100; therm changes at 10 + k*100, read at 45 + k*100
         lappend lines "    pd = [pd_at $k]; therm = 3'd[lindex $codes $k];" "    #35;" \
-            "    \$display(\"%0d %b %b %b %b\", $k, sel, dout, ready, rsti);" "    #65;"
+            "    \$display(\"%0d %b %b %b %b %b\", $k, sel, dout, ready, rsti, chop);" "    #65;"
     }
     lappend lines "    \$finish;" "  end" "endmodule"
     set f [open $work/gates_tb.sv w]; puts $f [join $lines \n]; close $f
     exec iverilog -g2012 -o $work/gates_tb.vvp $root/rtl/darvox_logic.sv $work/gates_tb.sv
     set rows {}
     foreach line [split [exec vvp -n $work/gates_tb.vvp] \n] {
-        if {[regexp {^\d+ [01x]{3} [01x]{2} [01x] [01x]$} $line]} { lappend rows $line }
+        if {[regexp {^\d+ [01x]{3} [01x]{2} [01x] [01x] [01x]$} $line]} { lappend rows $line }
     }
     return [join $rows \n]
 }
@@ -76,8 +76,8 @@ proc gate_outputs {} {
     }
     lappend lines [pwl pd $pd] [pwl therm0 $therm0] [pwl therm1 $therm1] [pwl therm2 $therm2]
     lappend lines "ain \[clk pd therm2 therm1 therm0\] \[dclk dpd dt2 dt1 dt0\] bridge_in" \
-        "xlogic dclk dpd dt2 dt1 dt0 ds2 ds1 ds0 drsti ddout1 ddout0 dready darvox_logic" \
-        "aout \[ds2 ds1 ds0 drsti ddout1 ddout0 dready\] \[s2 s1 s0 rsti dout1 dout0 ready\] bridge_out" \
+        "xlogic dclk dpd dt2 dt1 dt0 ds2 ds1 ds0 dchop drsti ddout1 ddout0 dready darvox_logic" \
+        "aout \[ds2 ds1 ds0 dchop drsti ddout1 ddout0 dready\] \[s2 s1 s0 chop rsti dout1 dout0 ready\] bridge_out" \
         ".model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.1n fall_delay=0.1n" \
         ".model bridge_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1e-15 t_rise=0.1n t_fall=0.1n" \
         ".tran 1n [expr {$clocks * $period}]n" ".control" "set num_threads=1" "run" \
@@ -86,12 +86,13 @@ proc gate_outputs {} {
         "  let sel = (v(s2)\[i\] gt 0.6)*100 + (v(s1)\[i\] gt 0.6)*10 + (v(s0)\[i\] gt 0.6)" \
         "  let dout = (v(dout1)\[i\] gt 0.6)*10 + (v(dout0)\[i\] gt 0.6)" \
         "  let rdy = v(ready)\[i\] gt 0.6" "  let rst = v(rsti)\[i\] gt 0.6" \
-        "  echo \"row \$&k \$&sel \$&dout \$&rdy \$&rst\"" "  let k = k + 1" "end" ".endc" ".end"
+        "  let chp = v(chop)\[i\] gt 0.6" \
+        "  echo \"row \$&k \$&sel \$&dout \$&rdy \$&rst \$&chp\"" "  let k = k + 1" "end" ".endc" ".end"
     set f [open $work/gates.sp w]; puts $f [join $lines \n]; close $f
     set result {}
     foreach line [split [exec ngspice -b $work/gates.sp 2>@1] \n] {
-        if {[regexp {^row (\d+) (\d+) (\d+) (\d+) (\d+)$} $line -> k sel dout rdy rst]} {
-            lappend result [format "%d %03d %02d %d %d" $k $sel $dout $rdy $rst]
+        if {[regexp {^row (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$} $line -> k sel dout rdy rst chp]} {
+            lappend result [format "%d %03d %02d %d %d %d" $k $sel $dout $rdy $rst $chp]
         }
     }
     return [join $result \n]
@@ -113,5 +114,15 @@ test gates-ready-rises {READY rises within the stimulus, so the DWA clocks are c
     set rtl [rtl_outputs]
     expr {[lindex [split $rtl \n] end 3] == 1}
 } -result 1
+
+test gates-chop-flips {CHOP flips at every clock after the release, so its comparison is not trivial} -body {
+    set rtl [split [rtl_outputs] \n]
+    set flips 0
+    foreach a [lrange $rtl 3 end-1] b [lrange $rtl 4 end] {
+        if {[lindex $a 5] ne [lindex $b 5]} { incr flips }
+    }
+    # low through power-down and up to the first edge after the release (row 3), then a flip a clock
+    list [lmap row [lrange $rtl 0 4] { lindex $row 5 }] $flips
+} -result [list {0 0 0 0 1} 116]
 
 cleanupTests

@@ -9,6 +9,7 @@ module reset_tb;
   logic       pd;
   logic [2:0] therm;
   logic [2:0] sel;
+  logic       chop;
   logic       rsti;
   logic [1:0] dout;
   logic       ready;
@@ -21,9 +22,10 @@ module reset_tb;
   // Icarus 13 returned true from $isunknown on known vectors, so an XOR reduction is used.
   task automatic look;
     samples++;
-    if ((^{sel, rsti, dout, ready}) === 1'bx) begin
+    if ((^{sel, chop, rsti, dout, ready}) === 1'bx) begin
       unknown_outputs++;
-      if (unknown_outputs <= 5) $display("unknown at %0t: sel %b rsti %b dout %b ready %b", $time, sel, rsti, dout, ready);
+      if (unknown_outputs <= 5)
+        $display("unknown at %0t: sel %b chop %b rsti %b dout %b ready %b", $time, sel, chop, rsti, dout, ready);
     end
   endtask
 
