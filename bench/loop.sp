@@ -7,7 +7,7 @@ Darvox whole macro, DC input, from power-down to 128 clocks after READY
 .param tstop={tpd + 158*period}
 
 .control
-save v(dcfs) v(dout0) v(dout1) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd) v(refp_src) v(refn_src) v(vcm_src)
+save v(dcfs) v(dout0) v(dout1) v(ready) v(xdut.chop) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd) v(refp_src) v(refn_src) v(vcm_src)
 run
 let dc_fs = v(dcfs)[0]
 let tstop = time[length(time) - 1]
@@ -57,6 +57,17 @@ let x1_top = vdd_level - x1_high
 let x2_top = vdd_level - x2_high
 let x1_headroom = x1_top*(x1_top le x1_low) + x1_low*(x1_low lt x1_top)
 let x2_headroom = x2_top*(x2_top le x2_low) + x2_low*(x2_low lt x2_top)
+
+* CHOPPER EDGES
+* Every change of the logic's CHOP between solved points counts once; the chopper must flip
+* exactly once a clock through the window.
+let chop_level = v(xdut.chop) gt 0.5*vdd_level
+let last_point = length(time) - 1
+let chop_before = chop_level[0,last_point - 1]
+let chop_after = chop_level[1,last_point]
+let time_after = time[1,last_point]
+let in_window = (time_after gt window_start) * (time_after le window_stop)
+let chop_edges = mean(abs(chop_after - chop_before)*in_window)*last_point
 
 * SAMPLED STATE PEAKS
 * x1 and x2 are read where the PH2E source starts to fall, when both integrators hold the charge
@@ -108,5 +119,8 @@ echo "x1_excursion_fs = $&x1_excursion_fs"
 echo "x2_excursion_fs = $&x2_excursion_fs"
 echo "x1_headroom_v = $&x1_headroom"
 echo "x2_headroom_v = $&x2_headroom"
+let chop_edges_per_clock = chop_edges/128
+echo "chop_edges = $&chop_edges"
+echo "chop_edges_per_clock = $&chop_edges_per_clock"
 .endc
 .end

@@ -1,12 +1,14 @@
 OTA1 noise in its integrating network at 85 C
 
 .param fclk=6.144e6 osr=128 ccmrefresh=0.4p
+.csparam fclk={fclk}
 .param rrefresh={1/(fclk*ccmrefresh)}
 
 * SUPPLIES AND REFERENCES
 VVSS vss 0 0
 VPD pd 0 0
 VVDD vdd 0 {vdd}
+VCHOP chop 0 0
 VVCMS vcms 0 {vcm}
 RVCM vcms vcm 50
 VREFPS vrefps 0 {vrefp}
@@ -23,7 +25,7 @@ XLBN vbn vss cparasitic c=15f
 * Every unit is on, P side to VREFP and N side to VREFN, and the top plates are on the OTA
 * inputs. The inductors set the OTA inputs to VCMI at the operating point and are open from
 * a hertz up, where a resistor would lower the feedback factor and raise the OTA's noise gain.
-XOTA vdd vss pd vbn vbp aip ain x1p x1n cmc ota1
+XOTA vdd vss pd vbn vbp aip ain x1p x1n cmc chop ota1
 XCIP ain x1p cap_cmim w=54.77u l=54.77u
 XCIN aip x1n cap_cmim w=54.77u l=54.77u
 LDP ain vcmi 1e12
@@ -64,7 +66,7 @@ BTEMP celsius 0 v=temper
 * mode. Gate-current shot noise into the floating virtual ground would integrate without limit
 * in the PH2 network in an AC analysis, while the sampled loop sees it as a negligible charge
 * per clock, so the OTA's own low-frequency noise is taken here.
-XF vdd vss pd vbn vbp fip fin fop fon fcmc ota1
+XF vdd vss pd vbn vbp fip fin fop fon fcmc chop ota1
 BFS fsc 0 v='2*v(vcmi)-v(vcm)'
 VNF fsp fsc dc 0 ac 1
 RFIP fsp fin 100k noisy=0
@@ -94,15 +96,19 @@ meas ac gain_dc find gain at=1k
 
 * SAMPLED THERMAL NOISE
 * The whole closed-loop bandwidth, from the band edge up, folds into the first Nyquist zone.
-noise v(state) vnin dec 20 24k 20g
+* The contribution of every device is printed for the split by contributor.
+noise v(state) vnin dec 20 24k 20g 1
 setplot noise2
 let thermal_out = onoise_total^2
+echo "contributions_start"
+print all
+echo "contributions_end"
 setplot noise1
 setplot ac1
 let thermal_in = noise2.thermal_out/gain_dc^2
 let thermal_band = thermal_in/128
 
-* FLICKER NOISE IN BAND
+* UNCHOPPED FLICKER NOISE IN BAND
 * The flicker network's noise gain is twice its signal gain, and slow OTA noise reaches the
 * integrator state as an input voltage would. The spectrum measurement drops its first two
 * bins, so the band from 187.5 Hz is given too.
@@ -114,18 +120,26 @@ setplot noise6
 let flicker_measured = inoise_total^2/4
 setplot ac1
 
-let total_band = thermal_band + noise4.flicker_band + op1.kt_c
+* CHOPPED FLICKER NOISE
+* The chopper moves the band to fs/2, so what stays is the 1/f density there over the band.
+* K is the density times frequency, from the 20 Hz to 24 kHz band.
+let flicker_k = noise4.flicker_band/ln(24e3/20)
+let flicker_chopped = flicker_k/(fclk/2)*24e3
+
+let total_band = thermal_band + flicker_chopped + op1.kt_c
 let sine_power = 0.18
-let thermal_dbfs = 10*log10(total_band/sine_power)
+let total_dbfs = 10*log10(total_band/sine_power)
 let white_band = thermal_band + op1.kt_c
 echo "gain = $&gain_dc"
 echo "thermal_band_v2 = $&thermal_band"
-echo "flicker_band_v2 = $&noise4.flicker_band"
-echo "flicker_from_187hz_v2 = $&noise6.flicker_measured"
 echo "ktc_band_v2 = $&op1.kt_c"
-echo "total_band_v2 = $&total_band"
+echo "flicker_unchopped_band_v2 = $&noise4.flicker_band"
+echo "flicker_unchopped_from_187hz_v2 = $&noise6.flicker_measured"
+echo "flicker_k_v2 = $&flicker_k"
+echo "chopped_flicker_band_v2 = $&flicker_chopped"
 echo "white_band_v2 = $&white_band"
-echo "inband_dbfs = $&thermal_dbfs"
+echo "total_band_v2 = $&total_band"
+echo "inband_dbfs = $&total_dbfs"
 .endc
 
 .end

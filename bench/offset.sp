@@ -51,6 +51,9 @@ VSEL2 sel2s 0 0
 RSEL2 sel2s sel2 50
 VRST rsts 0 pwl(0 {vdd} {1.5*tclk-2n} {vdd} {1.5*tclk-2n+tedge} 0)
 RRST rsts rsti 50
+* CHOP flips 1 ns after every PH1 rise, as the logic's toggle does after the clock edge.
+VCHOP chops 0 pulse(0 {vdd} {tclk/2+1n} {tedge} {tedge} {tclk-tedge} {2*tclk})
+RCHOP chops chop 50
 
 * STARTING POINT
 * The CMC line has no DC path, so it starts near VBP with the outputs at VCM.
@@ -58,7 +61,7 @@ RRST rsts rsti 50
 
 * DEVICE UNDER TEST
 XDUT vdd vss pd vbn vbp vcmi vcm vrefp vrefn inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ sel0 sel1 sel2 rsti x1p x1n int1
++ sel0 sel1 sel2 chop rsti x1p x1n int1
 
 * NEXT STAGES
 .include bench/int1_loads.inc

@@ -2,12 +2,16 @@ OTA1 stability, gain and power
 
 .param fclk=6.144e6 ccmrefresh=0.4p
 .param rrefresh={1/(fclk*ccmrefresh)}
+.csparam vdd_level={vdd}
 
 * SUPPLIES AND REFERENCES
 VVSS vss 0 0
 VPD pd 0 0
 VVDD vdd 0 {vdd}
 VVDDB vddb 0 {vdd}
+* The chopper is static in each AC run, and the margins are the worse of its two states.
+VCHOPS chops 0 0
+RCHOP chops chop 50
 VVCMS vcms 0 {vcm}
 RVCM vcms vcm 50
 VREFPS vrefps 0 {vrefp}
@@ -23,7 +27,7 @@ XLBP vbp vss cparasitic c=140f
 XLBN vbn vss cparasitic c=32f
 
 * PH1 NETWORK, DIFFERENTIAL BREAK
-XA vdd vss pd vbn vbp aip ain aop aon acmc ota1
+XA vdd vss pd vbn vbp aip ain aop aon acmc chop ota1
 VAIP abp aop dc 0 ac 0.5
 VAIN abn aon dc 0 ac 0.5 180
 IAIP vss abp dc 0 ac 0
@@ -53,7 +57,7 @@ RARP arp acmc {rrefresh}
 RARN arn acmc {rrefresh}
 
 * PH2 NETWORK, DIFFERENTIAL BREAK
-XB vddb vss pd vbn vbp bip bin bop bon bcmc ota1
+XB vddb vss pd vbn vbp bip bin bop bon bcmc chop ota1
 VBIP bbp bop dc 0 ac 0.5
 VBIN bbn bon dc 0 ac 0.5 180
 IBIP vss bbp dc 0 ac 0
@@ -82,7 +86,7 @@ RBRP brp bcmc {rrefresh}
 RBRN brn bcmc {rrefresh}
 
 * PH2 NETWORK, COMMON-MODE BREAK AT CMC
-XC vdd vss pd vbn vbp cip cin cop con ccmcpin ota1
+XC vdd vss pd vbn vbp cip cin cop con ccmcpin chop ota1
 VCCI ccmcpin ccmc dc 0 ac 1
 ICCI vss ccmcpin dc 0 ac 0
 XCCIP cin cop cap_cmim w=54.77u l=54.77u
@@ -107,7 +111,7 @@ RCRP crp ccmc {rrefresh}
 RCRN crn ccmc {rrefresh}
 
 * PH1 NETWORK, COMMON-MODE BREAK AT CMC
-XD vdd vss pd vbn vbp dip din dop don dcmcpin ota1
+XD vdd vss pd vbn vbp dip din dop don dcmcpin chop ota1
 VDCI dcmcpin dcmc dc 0 ac 1
 IDCI vss dcmcpin dc 0 ac 0
 XDCIP din dop cap_cmim w=54.77u l=54.77u
@@ -144,7 +148,7 @@ RDRN drn dcmc {rrefresh}
 * across the OTA terminals, where the feedback does not enter. The sources sit on 2 VCMI - VCM,
 * so the inputs sit at VCMI when the outputs sit at VCM.
 BGREF gref 0 v=2*v(vcmi)-v(vcm)
-XG0 vdd vss pd vbn vbp g0ip g0in g0op g0on g0cmc ota1
+XG0 vdd vss pd vbn vbp g0ip g0in g0op g0on g0cmc chop ota1
 VG0P g0sp gref dc 0 ac 0.5
 VG0N g0sn gref dc 0 ac 0.5 180
 RG0IP g0sp g0in 10meg
@@ -160,7 +164,7 @@ EG0RN g0rn g0on vbp vcm 1
 RG0RP g0rp g0cmc {rrefresh}
 RG0RN g0rn g0cmc {rrefresh}
 
-XG3 vdd vss pd vbn vbp g3ip g3in g3op g3on g3cmc ota1
+XG3 vdd vss pd vbn vbp g3ip g3in g3op g3on g3cmc chop ota1
 VG3P g3sp gref dc -0.15 ac 0.5
 VG3N g3sn gref dc 0.15 ac 0.5 180
 RG3IP g3sp g3in 10meg
@@ -176,7 +180,7 @@ EG3RN g3rn g3on vbp vcm 1
 RG3RP g3rp g3cmc {rrefresh}
 RG3RN g3rn g3cmc {rrefresh}
 
-XG6 vdd vss pd vbn vbp g6ip g6in g6op g6on g6cmc ota1
+XG6 vdd vss pd vbn vbp g6ip g6in g6op g6on g6cmc chop ota1
 VG6P g6sp gref dc -0.3 ac 0.5
 VG6N g6sn gref dc 0.3 ac 0.5 180
 RG6IP g6sp g6in 10meg
@@ -197,12 +201,8 @@ set num_threads=1
 save aop aon abp abn bop bon bbp bbn ccmc ccmcpin dcmc dcmcpin vaip#branch vain#branch vbip#branch vbin#branch vcci#branch vdci#branch
 save g0op g0on g0ip g0in g3op g3on g3ip g3in g6op g6on g6ip g6in vvddb#branch vddb vbp vbn vcmi
 
-* VOLTAGE INJECTION
+* GAIN
 ac dec 40 10 2g
-let tva = -(v(aop)-v(aon))/(v(abp)-v(abn))
-let tvb = -(v(bop)-v(bon))/(v(bbp)-v(bbn))
-let tvc = -v(ccmc)/v(ccmcpin)
-let tvd = -v(dcmc)/v(dcmcpin)
 let gain0 = (v(g0op)-v(g0on))/(v(g0ip)-v(g0in))
 let gain3 = (v(g3op)-v(g3on))/(v(g3ip)-v(g3in))
 let gain6 = (v(g6op)-v(g6on))/(v(g6ip)-v(g6in))
@@ -234,84 +234,124 @@ end
 if ota1_gbw_mhz > 0
   echo "gbw_mhz = $&ota1_gbw_mhz"
 end
-set vplot = $curplot
 
-* CURRENT INJECTION
-alter @vaip[acmag]=0
-alter @vain[acmag]=0
-alter @vbip[acmag]=0
-alter @vbin[acmag]=0
-alter @vcci[acmag]=0
-alter @vdci[acmag]=0
-alter @iaip[acmag]=0.5
-alter @iain[acmag]=0.5
-alter @iain[acphase]=180
-alter @ibip[acmag]=0.5
-alter @ibin[acmag]=0.5
-alter @ibin[acphase]=180
-alter @icci[acmag]=1
-alter @idci[acmag]=1
-ac dec 40 10 2g
-let ida = i(vaip)-i(vain)
-let idb = i(vbip)-i(vbin)
-let idc = i(vcci)
-let idd = i(vdci)
-let tia = ida/(1-ida)
-let tib = idb/(1-idb)
-let tic = idc/(1-idc)
-let tid = idd/(1-idd)
-let tv1 = {$vplot}.tva
-let tv2 = {$vplot}.tvb
-let tv3 = {$vplot}.tvc
-let tv4 = {$vplot}.tvd
-let ta = (tv1*tia-1)/(tv1+tia+2)
-let tb = (tv2*tib-1)/(tv2+tib+2)
-let tc = (tv3*tic-1)/(tv3+tic+2)
-let td = (tv4*tid-1)/(tv4+tid+2)
-let mta = db(ta)
-let mtb = db(tb)
-let mtc = db(tc)
-let mtd = db(td)
-let pta = 180/pi*ph(ta)
-let ptb = 180/pi*ph(tb)
-let ptc = 180/pi*ph(tc)
-let ptd = 180/pi*ph(td)
-let pm_ph1 = -1
-let pm_ph2 = -1
-let cm_ph1 = -1
-let cm_ph2 = -1
-meas ac fua when mta=0 fall=1
-meas ac fub when mtb=0 fall=1
-meas ac fuc when mtc=0 fall=1
-meas ac fud when mtd=0 fall=1
-meas ac pha find pta at=fua
-meas ac phb find ptb at=fub
-meas ac phc find ptc at=fuc
-meas ac phd find ptd at=fud
-let pm_ph1 = 180+pha
-let pm_ph2 = 180+phb
-let cm_ph2 = 180+phc
-let cm_ph1 = 180+phd
-if pm_ph1 > 180
-  let pm_ph1 = pm_ph1-360
+* LOOP GAIN IN BOTH CHOPPER STATES
+* Voltage and current injection (Middlebrook) at each break, once with CHOP low and once high.
+* The worst margins so far are kept in variables, because each AC run makes a new plot.
+set worst_ph1 = 180
+set worst_ph2 = 180
+set worst_cm_ph1 = 180
+set worst_cm_ph2 = 180
+set states_done = 0
+foreach state 0 1
+  let chop_level = $state*vdd_level
+  alter vchops dc = $&chop_level
+  alter @vaip[acmag]=0.5
+  alter @vain[acmag]=0.5
+  alter @vbip[acmag]=0.5
+  alter @vbin[acmag]=0.5
+  alter @vcci[acmag]=1
+  alter @vdci[acmag]=1
+  alter @iaip[acmag]=0
+  alter @iain[acmag]=0
+  alter @ibip[acmag]=0
+  alter @ibin[acmag]=0
+  alter @icci[acmag]=0
+  alter @idci[acmag]=0
+  ac dec 40 10 2g
+  let tva = -(v(aop)-v(aon))/(v(abp)-v(abn))
+  let tvb = -(v(bop)-v(bon))/(v(bbp)-v(bbn))
+  let tvc = -v(ccmc)/v(ccmcpin)
+  let tvd = -v(dcmc)/v(dcmcpin)
+  set vplot = $curplot
+  alter @vaip[acmag]=0
+  alter @vain[acmag]=0
+  alter @vbip[acmag]=0
+  alter @vbin[acmag]=0
+  alter @vcci[acmag]=0
+  alter @vdci[acmag]=0
+  alter @iaip[acmag]=0.5
+  alter @iain[acmag]=0.5
+  alter @iain[acphase]=180
+  alter @ibip[acmag]=0.5
+  alter @ibin[acmag]=0.5
+  alter @ibin[acphase]=180
+  alter @icci[acmag]=1
+  alter @idci[acmag]=1
+  ac dec 40 10 2g
+  let ida = i(vaip)-i(vain)
+  let idb = i(vbip)-i(vbin)
+  let idc = i(vcci)
+  let idd = i(vdci)
+  let tia = ida/(1-ida)
+  let tib = idb/(1-idb)
+  let tic = idc/(1-idc)
+  let tid = idd/(1-idd)
+  let tv1 = {$vplot}.tva
+  let tv2 = {$vplot}.tvb
+  let tv3 = {$vplot}.tvc
+  let tv4 = {$vplot}.tvd
+  let ta = (tv1*tia-1)/(tv1+tia+2)
+  let tb = (tv2*tib-1)/(tv2+tib+2)
+  let tc = (tv3*tic-1)/(tv3+tic+2)
+  let td = (tv4*tid-1)/(tv4+tid+2)
+  let mta = db(ta)
+  let mtb = db(tb)
+  let mtc = db(tc)
+  let mtd = db(td)
+  let pta = 180/pi*ph(ta)
+  let ptb = 180/pi*ph(tb)
+  let ptc = 180/pi*ph(tc)
+  let ptd = 180/pi*ph(td)
+  let fua = -1
+  let fub = -1
+  let fuc = -1
+  let fud = -1
+  meas ac fua when mta=0 fall=1
+  meas ac fub when mtb=0 fall=1
+  meas ac fuc when mtc=0 fall=1
+  meas ac fud when mtd=0 fall=1
+  if fua < 0 or fub < 0 or fuc < 0 or fud < 0
+    echo "ota1: a loop gain has no crossover with CHOP at $state"
+    quit 1
+  end
+  meas ac pha find pta at=fua
+  meas ac phb find ptb at=fub
+  meas ac phc find ptc at=fuc
+  meas ac phd find ptd at=fud
+  let margin_ph1 = 180+pha
+  let margin_ph2 = 180+phb
+  let margin_cm_ph2 = 180+phc
+  let margin_cm_ph1 = 180+phd
+  let margin_ph1 = margin_ph1 - 360*(margin_ph1 gt 180)
+  let margin_ph2 = margin_ph2 - 360*(margin_ph2 gt 180)
+  let margin_cm_ph2 = margin_cm_ph2 - 360*(margin_cm_ph2 gt 180)
+  let margin_cm_ph1 = margin_cm_ph1 - 360*(margin_cm_ph1 gt 180)
+  echo "pm_ph1_deg_chop$state = $&margin_ph1"
+  echo "pm_ph2_deg_chop$state = $&margin_ph2"
+  echo "cm_pm_ph1_deg_chop$state = $&margin_cm_ph1"
+  echo "cm_pm_ph2_deg_chop$state = $&margin_cm_ph2"
+  if margin_ph1 < $worst_ph1
+    set worst_ph1 = "$&margin_ph1"
+  end
+  if margin_ph2 < $worst_ph2
+    set worst_ph2 = "$&margin_ph2"
+  end
+  if margin_cm_ph1 < $worst_cm_ph1
+    set worst_cm_ph1 = "$&margin_cm_ph1"
+  end
+  if margin_cm_ph2 < $worst_cm_ph2
+    set worst_cm_ph2 = "$&margin_cm_ph2"
+  end
+  let done = $states_done + 1
+  set states_done = "$&done"
 end
-if pm_ph2 > 180
-  let pm_ph2 = pm_ph2-360
-end
-if cm_ph2 > 180
-  let cm_ph2 = cm_ph2-360
-end
-if cm_ph1 > 180
-  let cm_ph1 = cm_ph1-360
-end
-let ota1_pm_deg = pm_ph1
-if pm_ph2 < pm_ph1
-  let ota1_pm_deg = pm_ph2
-end
-let ota1_cm_pm_deg = cm_ph1
-if cm_ph2 < cm_ph1
-  let ota1_cm_pm_deg = cm_ph2
-end
+let pm_ph1 = $worst_ph1
+let pm_ph2 = $worst_ph2
+let cm_ph1 = $worst_cm_ph1
+let cm_ph2 = $worst_cm_ph2
+let ota1_pm_deg = pm_ph1*(pm_ph1 le pm_ph2) + pm_ph2*(pm_ph2 lt pm_ph1)
+let ota1_cm_pm_deg = cm_ph1*(cm_ph1 le cm_ph2) + cm_ph2*(cm_ph2 lt cm_ph1)
 
 * FIGURES
 if pm_ph1 > 0
@@ -320,10 +360,8 @@ end
 if pm_ph2 > 0
   echo "pm_ph2_deg = $&pm_ph2"
 end
-if pm_ph1 > 0
-  if pm_ph2 > 0
-    echo "pm_deg = $&ota1_pm_deg"
-  end
+if $states_done = 2
+  echo "pm_deg = $&ota1_pm_deg"
 end
 if cm_ph1 > 0
   echo "cm_pm_ph1_deg = $&cm_ph1"
@@ -331,10 +369,8 @@ end
 if cm_ph2 > 0
   echo "cm_pm_ph2_deg = $&cm_ph2"
 end
-if cm_ph1 > 0
-  if cm_ph2 > 0
-    echo "cm_pm_deg = $&ota1_cm_pm_deg"
-  end
+if $states_done = 2
+  echo "cm_pm_deg = $&ota1_cm_pm_deg"
 end
 
 * IDLE POWER

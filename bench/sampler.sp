@@ -52,10 +52,11 @@ VSEL sels 0 {vdd}
 RSEL sels sel 50
 VRST rsts 0 {vdd}
 RRST rsts rsti 50
+VCHOP chop 0 0
 
 * DEVICE UNDER TEST
 XDUT vdd vss pd vbn vbp vcmi vcm vrefp vrefn inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ sel sel sel rsti x1p x1n int1
++ sel sel sel chop rsti x1p x1n int1
 
 .control
 set num_threads=1

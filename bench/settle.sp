@@ -63,6 +63,11 @@ BSEL2 sel2s 0 v={vdd}*v(full)
 RSEL2 sel2s sel2 50
 VRST rsts 0 pwl(0 {vdd} {tlast-tclk/2-2n} {vdd} {tlast-tclk/2-2n+tedge} 0)
 RRST rsts rsti 50
+* CHOP flips 1 ns after every PH1 rise, as the logic's toggle does. It is low from the last
+* PH1 on, and the window keeps it low through the long last PH2.
+VCHOPR chopr 0 pulse(0 1 {tclk/2+1n} {tedge} {tedge} {tclk-tedge} {2*tclk})
+BCHOP chops 0 v={vdd}*v(chopr)*v(win)
+RCHOP chops chop 50
 
 * STARTING POINT
 * The CMC line has no DC path, so it starts near VBP with the outputs at VCM.
@@ -70,7 +75,7 @@ RRST rsts rsti 50
 
 * DEVICE UNDER TEST
 XDUT vdd vss pd vbn vbp vcmi vcm vrefp vrefn inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ sel0 sel1 sel2 rsti x1p x1n int1
++ sel0 sel1 sel2 chop rsti x1p x1n int1
 
 * NEXT STAGES
 .include bench/int1_loads.inc

@@ -1,8 +1,8 @@
 .subckt int1 VDD VSS PD VBN VBP VCMI VCM VREFP VREFN INP INN P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ SEL0 SEL1 SEL2 RSTI X1P X1N
++ SEL0 SEL1 SEL2 CHOP RSTI X1P X1N
 
 * AMPLIFIER AND INTEGRATING CAPACITORS
-XOTA VDD VSS PD VBN VBP AIP AIN X1P X1N CMC ota1_core
+XOTA VDD VSS PD VBN VBP AIP AIN X1P X1N CMC CHOPR ota1_core
 * Ci1 = 4.5 pF = Cs, so k1 = 1. Every array capacitor is a 0.75 pF unit, the largest square
 * that the drawn MIM cell takes, so the layout and this netlist hold the same units.
 XCIP0 AIN X1P cap_cmim w=22.36u l=22.36u ; one of six 0.75 pF units
@@ -176,6 +176,29 @@ XMNVAN RAN P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u p
 XMPVAN RAN P2B VCM VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; matched to XMPVAP
 XMNVBN RBN P2 CMREF VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; matched to XMNVBP
 XMPVBN RBN P2B CMREF VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; matched to XMPVBP
+
+* CHOPPER RETIMING
+* The logic flips CHOP at the start of PH1, while x1 still recovers from the load of int2 and
+* the summing capacitors. The pair's gates then carry that transient across to the other side,
+* and x1 keeps a loss in proportion to itself. The flip-flop moves the flip to the fall of PH2,
+* when the top plates are open and the virtual ground is settled. Its master samples CHOP in
+* PH2, its slave follows in PH1, and both hold statically through power-down.
+XMTAN CHM P2 CHOP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; minimum transmission gates and inverters
+XMTAP CHM P2B CHOP VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMMIP CHMB CHM VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMMIN CHMB CHM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMMKP CHMK CHMB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMMKN CHMK CHMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMTBN CHM P2B CHMK VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMTBP CHM P2 CHMK VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMTCN CHS P2B CHMB VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMTCP CHS P2 CHMB VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMSIP CHOPR CHS VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMSIN CHOPR CHS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMSKP CHSK CHOPR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMSKN CHSK CHOPR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMTDN CHS P2 CHSK VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMTDP CHS P2B CHSK VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * DIFFERENTIAL RESET
 * The inverter drives the 32 um reset PMOS.

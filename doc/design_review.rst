@@ -7,7 +7,8 @@ covers it. A second set of cases (S1 to S3) came from a later reading of the pla
 was simulated before it was entered here. The cases D1 to D7 came from a review of the first
 transistor cut, with block runs made to test them. D8 came from the power-down run with the
 logic as standard cells, and D9 to D12 from a review of its fix, which ran the new block with
-the routed cells at ss and ff.
+the routed cells at ss and ff. C1 to C3 came from a review of the plan for the chopped first
+integrator, made without simulation; C4 was found while building it.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +228,51 @@ the routed cells at ss and ff.
        too small at 4.73 us after READY had risen two clocks early; that was not traced, and
        the schematic keeps one 2 pF unit until it is.
      - cir/logic_supply.spice; the block is not drawn yet.
+
+   * - C1
+     - The chopper toggle is enabled by the wrong signal, so CHOP freezes at READY, or int1's
+       CHOP pin is tied off in the top. The offset bench drives int1 alone and reads the
+       unchopped 4.4 mV at 3 sigma, inside the 6 mV row, the DC loop runs move by 0.007 FS at
+       most, and a model that chops by itself reads about 89 dB while the part keeps its
+       flicker noise in band.
+     - serious
+     - The model takes the chopper sign from the compiled logic's chop output. The offset bench
+       drives CHOP as the logic does, and a project row holds the chopped offset to 1.5 mV at
+       3 sigma at every corner. The loop bench counts the CHOP edges after READY.
+     - Rows ``offset_chopped`` and ``chop_edges``, the self-checking ``dwa`` bench, which checks
+       CHOP on every clock, and the planted fault ``chop_frozen`` (the toggle enabled by RSTI),
+       which ``dwa_bench`` must catch.
+   * - C2
+     - a1 = 1.7, a2 = 0.8 at slow and 85 C. The measured 6.8e-11 V^2 includes the PH2 switches,
+       CH1 adds its resistance to the pair's noise resistance, and the slow model without noise
+       reads 93.1 dB, so the SQNDR came to 88.3 to 88.9 dB, short of a 1 dB margin.
+     - moderate
+     - The noise bench splits the thermal figure by contributor, CH1 stays near 100 ohm at
+       slow, and the weights are chosen by the slow model's SQNDR at -2 dBFS with the noise and
+       with comparator offset draws at their budget.
+     - ``noise`` bench (contributor split), ``make weights`` and ``make sweep``
+       (doc/notes/weights-ideal.md, doc/notes/amplitude-sweep.md), and the ``sqndr`` row, which
+       takes the worst of the model bench's offset draws.
+   * - C3
+     - OTA1 draws six times its tail current, because the second stage mirrors the loads five
+       to one. Doubling the tail for noise takes the macro to about 1.77 mW at tt, and a larger
+       Cc on the same second stage drops the rising-edge slew at slow from 37 to 27 V/us.
+     - moderate
+     - The tail stays at most 125 uA (118 uA built) and the second stage mirrors four loads, so
+       OTA1 takes 0.71 mW at tt. The noise falls through the pair's gm/Id and a 2.4 pF Cc, and
+       the rising-edge slew at slow is recorded before drawing (about 30 V/us).
+     - The ``power`` row, the ``settling`` and ``settling_extracted`` rows, and
+       doc/notes/ota1-chopper.md.
+   * - C4
+     - Found while building C1. The chopper flips with CHOP, at the start of PH1, while int2's
+       sampling capacitor and the summing capacitors load x1 and the virtual ground swings by
+       about 30 mV. The pair's gates carry that swing to the other side, and x1 loses about
+       4.5% of itself at every flip. The offset bench read -3.35 mV at tt with no mismatch.
+     - serious
+     - A flip-flop in int1 retimes CHOP to the fall of PH2, when the top plates are open and the
+       virtual ground has settled.
+     - ``offset`` bench with CHOP driven as the logic does (nominal -0.20 mV at tt), the
+       ``offset_chopped`` row, and doc/notes/ota1-chopper.md.
 
 Not a fault: the CPU time of the loop run. Each DC input is a run of its own, so the three inputs
 run in parallel.
