@@ -8,9 +8,13 @@ if {[catch {
     set dc_fs [blocks::need_env SIGNOFF_DC_FS]
 
     # MODEL PARAMETERS AT THIS CORNER
-    # The runs of the comparison have a DC input, no noise, no dither and no mismatch.
+    # The runs of the comparison have a DC input, no noise, no dither, no OTA1 offset and no
+    # mismatch.
     set parameters [blocks::loop_parameters no]
     dict set parameters noise_rms 0
+    dict set parameters flicker_k 0
+    dict set parameters ota1_offset 0
+    dict set parameters offset_sigma 0
     dict set parameters dither_steps 0
     dict set parameters unit_sigma 0
 
@@ -26,8 +30,9 @@ if {[catch {
 }
 
 # FIGURES
-foreach key {mean_fs code_error_fs power_mw ready_us x1_peak_fs x2_peak_fs x1_excursion_fs x2_excursion_fs x1_headroom_v x2_headroom_v} {
-    if {[dict exists $loop $key]} { puts "$key = [dict get $loop $key]" }
+# Every figure of the deck passes through, in its order.
+dict for {key value} $loop {
+    puts "$key = $value"
 }
 puts "model_mean_fs = [dict get $model mean_fs]"
 puts "model_x1_peak_fs = [dict get $model x1_peak_fs]"

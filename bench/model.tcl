@@ -7,13 +7,11 @@ source [file join $root tcl area.tcl]
 # The row's conditions: a DAC unit sigma of 0.5% and dither of 0.05 of a quantiser step.
 set unit_sigma 0.005
 set dither_steps 0.05
-set osr 128
-set full_scale_v2 0.36   ;# (0.6 V differential)^2
 
 proc record {parameters name arguments} {
     set path [file join $::env(SIGNOFF_DIR) $name.txt]
     set figures [blocks::run_model $parameters [list +record=$path {*}$arguments]]
-    list $figures [spectrum::read_codes $path]
+    dict merge $figures [spectrum::analyse [spectrum::read_codes $path]]
 }
 
 proc figure {name value} {
@@ -21,29 +19,52 @@ proc figure {name value} {
 }
 
 if {[catch {
+    # NOISE SOURCE
+    # The rows take the noise bench. The condition noise_budget=1 takes the noise budget instead,
+    # for the choice of weights, and the output says so.
+    set budget 0
+    if {[info exists env(SIGNOFF_NOISE_BUDGET)]} { set budget $env(SIGNOFF_NOISE_BUDGET) }
+    if {![string is double -strict $budget] || ($budget != 0 && $budget != 1)} {
+        error "noise_budget is '$budget', not 0 or 1"
+    }
+    set budget [expr {$budget == 1}]
+    if {$budget} {
+        set noise [blocks::noise_budget]
+    } else {
+        set noise [blocks::noise_power]
+    }
+
     # PARAMETERS FROM THE BLOCKS
     set parameters [blocks::loop_parameters]
-    set noise_v2 [blocks::noise_power]
-    dict set parameters noise_rms [expr {sqrt($noise_v2 * $osr / $full_scale_v2)}]
+    set parameters [dict merge $parameters [blocks::noise_parameters $noise]]
+    dict set parameters ota1_offset $blocks::ota1_offset_fs
+    dict set parameters offset_sigma $blocks::offset_sigma_fs
     dict set parameters unit_sigma $unit_sigma
     dict set parameters dither_steps $dither_steps
     set channel [open [file join $env(SIGNOFF_DIR) model_parameters.txt] w]
     dict for {key value} $parameters { puts $channel "$key $value" }
     close $channel
 
-    # SQNDR AT -2 DBFS
-    lassign [record $parameters sqndr_codes {+amplitude_dbfs=-2}] peaks codes
-    set sqndr [spectrum::analyse $codes]
+    # COMPARATOR OFFSET DRAWS
+    # Every draw records SQNDR at -2 dBFS and THD at -3 dBFS, and the worst of each is the figure.
+    set results {}
+    foreach name [dict keys $blocks::draws] {
+        set seeds [blocks::draw_arguments $name]
+        dict set results $name sqndr [record $parameters ${name}_sqndr [list +amplitude_dbfs=-2 {*}$seeds]]
+        dict set results $name thd [record $parameters ${name}_thd [list +amplitude_dbfs=-3 {*}$seeds]]
+    }
+    set worst_sqndr [blocks::worst_draw $results sqndr sqndr_db low]
+    set worst_thd [blocks::worst_draw $results thd thd_dbc high]
+    set sqndr [dict get $results $worst_sqndr sqndr]
+    set thd [dict get $results $worst_thd thd]
 
-    # The same run without noise gives the quantisation floor and the noise estimate.
-    set quiet_parameters [dict replace $parameters noise_rms 0]
-    lassign [record $quiet_parameters quiet_codes {+amplitude_dbfs=-2}] - quiet_codes
-    set quiet [spectrum::analyse $quiet_codes]
-    set noise [spectrum::added_noise $codes $quiet_codes]
-
-    # THD AT -3 DBFS
-    lassign [record $parameters thd_codes {+amplitude_dbfs=-3}] thd_peaks thd_codes
-    set thd [spectrum::analyse $thd_codes]
+    # The worst draw without noise gives the quantisation floor and the noise estimate.
+    set seeds [blocks::draw_arguments $worst_sqndr]
+    set quiet_parameters [dict replace $parameters noise_rms 0 flicker_k 0]
+    set quiet [record $quiet_parameters quiet_sqndr [list +amplitude_dbfs=-2 {*}$seeds]]
+    set added [spectrum::added_noise \
+        [spectrum::read_codes [file join $env(SIGNOFF_DIR) ${worst_sqndr}_sqndr.txt]] \
+        [spectrum::read_codes [file join $env(SIGNOFF_DIR) quiet_sqndr.txt]]]
 
     # AREA
     # int1 is drawn; every other block is its device area times the ratio that int1 shows
@@ -60,22 +81,46 @@ if {[catch {
 }
 
 # FIGURES
+if {$budget} {
+    puts "# noise: the noise budget, not the noise bench"
+} else {
+    puts "# noise: the noise bench at 85 C"
+}
+puts "# OTA1 offset: 6 mV (0.01 FS), the limit of the offset row, not a block run"
+puts "# Comparator offsets: the nominal devices of the quant_offset bench at this corner plus seeded"
+puts "# draws at 10 mV at 3 sigma (0.0222 FS of y). The draws assume the budget that the comparator"
+puts "# offset rows hold the circuit to, and today's comparators miss it: 20.9, -39.3 and -26.5 mV"
+puts "# at 3 sigma at tt."
+dict for {name runs} $results {
+    lassign [dict get $blocks::draws $name] comparators units
+    puts "# $name: comparator seed $comparators, DAC unit seed $units"
+    figure ${name}_sqndr_db [dict get $runs sqndr sqndr_db]
+    figure ${name}_thd_dbc [dict get $runs thd thd_dbc]
+    foreach index {0 1 2} {
+        figure ${name}_comparator_offset${index}_fs [dict get $runs sqndr comparator_offset${index}_fs]
+    }
+}
+puts "# worst SQNDR: $worst_sqndr, worst THD: $worst_thd"
 figure sqndr_db [dict get $sqndr sqndr_db]
 figure signal_dbfs [dict get $sqndr signal_dbfs]
 figure sqnr_noiseless_db [dict get $quiet sqndr_db]
 figure thd_dbc [dict get $thd thd_dbc]
 figure thd_spur_dbc [dict get $thd spur_dbc]
-figure x1_peak_fs [dict get $peaks x1_peak_fs]
-figure x2_peak_fs [dict get $peaks x2_peak_fs]
-figure y_peak_fs [dict get $peaks y_peak_fs]
-figure x1_peak_3dbfs_fs [dict get $thd_peaks x1_peak_fs]
-figure x2_peak_3dbfs_fs [dict get $thd_peaks x2_peak_fs]
-figure y_peak_3dbfs_fs [dict get $thd_peaks y_peak_fs]
-puts "# estimate: in-band noise of the model run with noise against the same run without it"
-figure noise_estimate_dbfs [dict get $noise noise_dbfs]
-puts "# estimate: input-referred in-band noise from the noise bench at 85 C and kT/C"
-figure noise_bench_estimate_dbfs [expr {10.0 * log10($noise_v2 / $full_scale_v2 / 0.5)}]
-foreach key {a1 a2 k1 k2 settle1 offset0 offset1 offset2} {
+figure x1_peak_fs [dict get $sqndr x1_peak_fs]
+figure x2_peak_fs [dict get $sqndr x2_peak_fs]
+figure y_peak_fs [dict get $sqndr y_peak_fs]
+figure x1_peak_3dbfs_fs [dict get $thd x1_peak_fs]
+figure x2_peak_3dbfs_fs [dict get $thd x2_peak_fs]
+figure y_peak_3dbfs_fs [dict get $thd y_peak_fs]
+puts "# estimate: in-band noise of the worst draw with noise against the same run without it"
+figure noise_estimate_dbfs [dict get $added noise_dbfs]
+puts "# estimate: input-referred in-band noise, white and chopped flicker, of the noise source above"
+set inband [expr {[dict get $noise white_v2] + [dict get $noise chopped_flicker_v2]}]
+figure noise_source_estimate_dbfs [expr {10.0 * log10($inband / $blocks::full_scale_v2 / 0.5)}]
+figure noise_white_v2 [dict get $noise white_v2]
+figure noise_flicker_k_v2 [dict get $noise flicker_k_v2]
+figure noise_chopped_flicker_v2 [dict get $noise chopped_flicker_v2]
+foreach key {a1 a2 k1 k2 settle1 offset0 offset1 offset2 ota1_offset} {
     figure model_$key [dict get $parameters $key]
 }
 foreach index {0 1 2} swing {0 50 100} {

@@ -30,7 +30,7 @@ RP2B P2BG P2B 50
 RSTR STRG STRB 50
 
 * SIGNAL POINTS
-* Each point holds for three clocks, the tenth (y = +0.52 FS, x1 and x2 constant) for six. Values
+* Each point holds for three clocks, the tenth (y = +0.38 FS, x1 and x2 constant) for six. Values
 * change in the middle of PH2, when the signal plates are off.
 VINP INPS 0 PWL(0 {vcm-0.24} 447.59n {vcm-0.24} 448.59n {vcm} 935.87n {vcm} 936.87n {vcm+0.06}
 + 1424.15n {vcm+0.06} 1425.15n {vcm+0.09} 1912.43n {vcm+0.09} 1913.43n {vcm-0.15} 2400.71n
@@ -45,21 +45,21 @@ VINN INNS 0 PWL(0 {vcm+0.24} 447.59n {vcm+0.24} 448.59n {vcm} 935.87n {vcm} 936.
 VX1P X1PS 0 PWL(0 {vcm} 447.59n {vcm} 448.59n {vcm+0.12} 935.87n {vcm+0.12} 936.87n {vcm-0.09}
 + 1424.15n {vcm-0.09} 1425.15n {vcm+0.03} 1912.43n {vcm+0.03} 1913.43n {vcm+0.06} 2400.71n
 + {vcm+0.06} 2401.71n {vcm} 2888.99n {vcm} 2889.99n {vcm-0.18} 3377.27n {vcm-0.18} 3378.27n
-+ {vcm+0.18} 3865.55n {vcm+0.18} 3866.55n {vcm-0.15} 4353.83n {vcm-0.15} 4354.83n {vcm+0.06}
++ {vcm+0.225} 3865.55n {vcm+0.225} 3866.55n {vcm-0.15} 4353.83n {vcm-0.15} 4354.83n {vcm+0.06}
 + 5330.39n {vcm+0.06} 5331.39n {vcm+0.15} 5818.67n {vcm+0.15} 5819.67n {vcm-0.12})
 VX1N X1NS 0 PWL(0 {vcm} 447.59n {vcm} 448.59n {vcm-0.12} 935.87n {vcm-0.12} 936.87n {vcm+0.09}
 + 1424.15n {vcm+0.09} 1425.15n {vcm-0.03} 1912.43n {vcm-0.03} 1913.43n {vcm-0.06} 2400.71n
 + {vcm-0.06} 2401.71n {vcm} 2888.99n {vcm} 2889.99n {vcm+0.18} 3377.27n {vcm+0.18} 3378.27n
-+ {vcm-0.18} 3865.55n {vcm-0.18} 3866.55n {vcm+0.15} 4353.83n {vcm+0.15} 4354.83n {vcm-0.06}
++ {vcm-0.225} 3865.55n {vcm-0.225} 3866.55n {vcm+0.15} 4353.83n {vcm+0.15} 4354.83n {vcm-0.06}
 + 5330.39n {vcm-0.06} 5331.39n {vcm-0.15} 5818.67n {vcm-0.15} 5819.67n {vcm+0.12})
 VX2P X2PS 0 PWL(0 {vcm} 447.59n {vcm} 448.59n {vcm+0.045} 935.87n {vcm+0.045} 936.87n
 + {vcm-0.09} 1424.15n {vcm-0.09} 1425.15n {vcm+0.03} 1912.43n {vcm+0.03} 1913.43n {vcm+0.0225}
-+ 2400.71n {vcm+0.0225} 2401.71n {vcm+0.0375} 2888.99n {vcm+0.0375} 2889.99n {vcm+0.06} 3377.27n
++ 2400.71n {vcm+0.0225} 2401.71n {vcm+0.06} 2888.99n {vcm+0.06} 2889.99n {vcm+0.06} 3377.27n
 + {vcm+0.06} 3378.27n {vcm} 3865.55n {vcm} 3866.55n {vcm-0.03} 4353.83n {vcm-0.03} 4354.83n
 + {vcm+0.03} 5330.39n {vcm+0.03} 5331.39n {vcm+0.03} 5818.67n {vcm+0.03} 5819.67n {vcm-0.0825})
 VX2N X2NS 0 PWL(0 {vcm} 447.59n {vcm} 448.59n {vcm-0.045} 935.87n {vcm-0.045} 936.87n
 + {vcm+0.09} 1424.15n {vcm+0.09} 1425.15n {vcm-0.03} 1912.43n {vcm-0.03} 1913.43n {vcm-0.0225}
-+ 2400.71n {vcm-0.0225} 2401.71n {vcm-0.0375} 2888.99n {vcm-0.0375} 2889.99n {vcm-0.06} 3377.27n
++ 2400.71n {vcm-0.0225} 2401.71n {vcm-0.06} 2888.99n {vcm-0.06} 2889.99n {vcm-0.06} 3377.27n
 + {vcm-0.06} 3378.27n {vcm} 3865.55n {vcm} 3866.55n {vcm+0.03} 4353.83n {vcm+0.03} 4354.83n
 + {vcm-0.03} 5330.39n {vcm-0.03} 5331.39n {vcm-0.03} 5818.67n {vcm-0.03} 5819.67n {vcm+0.0825})
 RINP INPS INP 200
@@ -97,7 +97,7 @@ while k lt 39
   meas tran du find ud at=$&tsample
   meas tran d1 find x1d at=$&tsample
   meas tran d2 find x2d at=$&tsample
-  let yfs = (du + 1.7*d1 + 0.8*d2)/0.6
+  let yfs = (du + 1.1*d1 + 0.6*d2)/0.6
   let expect0 = yfs gt -2/3
   let expect1 = yfs gt 0
   let expect2 = yfs gt 2/3

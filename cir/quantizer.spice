@@ -45,12 +45,20 @@ XMB4 QB Q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 .subckt quantizer VDD VSS PD VREFP VREFN VCM INP INN X1P X1N X2P X2N P1 P1B P2 P2B STRB Q0 Q1 Q2
 
 * SUMMING CAPACITORS
-XCUP SUMP UP cap_cmim w=12.91u l=12.91u ; 0.25 pF, weight 1 on u
-XCUN SUMN UN cap_cmim w=12.91u l=12.91u ; 0.25 pF
-XCFP SUMP FIRSTP cap_cmim w=16.83u l=16.83u ; 0.425 pF, weight 1.7 on x1
-XCFN SUMN FIRSTN cap_cmim w=16.83u l=16.83u ; 0.425 pF
-XCSP SUMP SECONDP cap_cmim w=11.55u l=11.55u ; 0.2 pF, weight 0.8 on x2
-XCSN SUMN SECONDN cap_cmim w=11.55u l=11.55u ; 0.2 pF
+* The weights are the capacitor ratios, edge capacitance included. The fill capacitor holds the
+* summing node at 0.88 pF a side whatever the weights, so the share of y that reaches the
+* comparators, and with it the ladder thresholds, stays the same. Its plate reaches VCM through
+* the same switches as a signal plate, because the threshold caps copy the summing node's
+* response to the strobe kickback, and a fill plate tied to VCM moved the Q0 and Q2 trip points
+* towards zero by more than 0.1 FS of y.
+XCUP SUMP UP cap_cmim w=12.91u l=12.91u ; 0.252 pF, weight 1 on u
+XCUN SUMN UN cap_cmim w=12.91u l=12.91u ; 0.252 pF
+XCFP SUMP FIRSTP cap_cmim w=13.545u l=13.545u ; 0.277 pF, weight 1.1 on x1
+XCFN SUMN FIRSTN cap_cmim w=13.545u l=13.545u ; 0.277 pF
+XCSP SUMP SECONDP cap_cmim w=9.99u l=9.99u ; 0.151 pF, weight 0.6 on x2
+XCSN SUMN SECONDN cap_cmim w=9.99u l=9.99u ; 0.151 pF
+XCDP SUMP FILLP cap_cmim w=11.52u l=11.52u ; 0.201 pF fill, on VCM in both phases
+XCDN SUMN FILLN cap_cmim w=11.52u l=11.52u ; 0.201 pF fill
 
 * signal plates follow u, x1 and x2 in PH1
 XSUP INP UP P1 P1B VDD VSS quantizer_tgate
@@ -70,6 +78,12 @@ XRSN VCM SECONDN P2 P2B VDD VSS quantizer_tgate
 XRMP VCM SUMP P2 P2B VDD VSS quantizer_tgate
 XRMN VCM SUMN P2 P2B VDD VSS quantizer_tgate
 
+* fill plates on VCM in both phases
+XSDP VCM FILLP P1 P1B VDD VSS quantizer_tgate
+XSDN VCM FILLN P1 P1B VDD VSS quantizer_tgate
+XRDP VCM FILLP P2 P2B VDD VSS quantizer_tgate
+XRDN VCM FILLN P2 P2B VDD VSS quantizer_tgate
+
 XWSP SUMP VSS cparasitic c=25f ; wire to three comparators
 XWSN SUMN VSS cparasitic c=25f
 XWUP UP VSS cparasitic c=10f
@@ -78,6 +92,8 @@ XWFP FIRSTP VSS cparasitic c=10f
 XWFN FIRSTN VSS cparasitic c=10f
 XWBP SECONDP VSS cparasitic c=10f
 XWBN SECONDN VSS cparasitic c=10f
+XWDP FILLP VSS cparasitic c=10f
+XWDN FILLN VSS cparasitic c=10f
 
 * THRESHOLD LADDER
 * TAPH - TAPL is 0.4 V times 0.25 pF / 0.875 pF. The threshold caps below scale it by the same

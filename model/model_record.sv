@@ -24,12 +24,17 @@ module model_record;
   real    gain2 [3] = '{1e9, 1e9, 1e9};
   real    settle1 = 0.0;
   real    offset [3] = '{0.0, 0.0, 0.0};
+  real    offset_sigma = 0.0;
   real    ron_p [5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
   real    ron_n [5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
   real    cs = 4.5e-12;
   real    noise_rms = 0.0;
+  real    ota1_offset = 0.0;
+  real    flicker_k = 0.0;
   real    unit_sigma = 0.0;
   real    dither_steps = 0.05;
+  longint seed_units = 64'h5EED_0DAC_0000_0003;
+  longint seed_comparators = 64'h5EED_C0FF_0000_0005;
 
   logic       clk = 1'b0;
   logic       pd = 1'b1;
@@ -38,53 +43,86 @@ module model_record;
   logic [1:0] dout;
   logic       ready;
   real        x1, x2, y;
+  real        flicker, ota1_error;
   real        x1_peak = 0.0, x2_peak = 0.0, y_peak = 0.0;
   real        amplitude;
   real        code_sum = 0.0;
   int         file;
+  int         flicker_file = 0;
+  string      flicker_path;
 
   darvox_model loop_model (
     .clk(clk), .pd(pd), .u(u), .u_slope(u_slope), .a1(a1), .a2(a2), .k1(k1), .k2(k2),
-    .gain1(gain1), .gain2(gain2), .settle1(settle1), .offset(offset), .ron_p(ron_p), .ron_n(ron_n),
-    .cs(cs),
-    .dither_steps(dither_steps), .noise_rms(noise_rms), .unit_sigma(unit_sigma),
-    .dout(dout), .ready(ready), .x1(x1), .x2(x2), .y(y)
+    .gain1(gain1), .gain2(gain2), .settle1(settle1), .offset(offset), .offset_sigma(offset_sigma),
+    .ron_p(ron_p), .ron_n(ron_n), .cs(cs), .dither_steps(dither_steps), .noise_rms(noise_rms),
+    .ota1_offset(ota1_offset), .flicker_k(flicker_k), .unit_sigma(unit_sigma),
+    .seed_units(seed_units), .seed_comparators(seed_comparators),
+    .dout(dout), .ready(ready), .x1(x1), .x2(x2), .y(y), .flicker(flicker), .ota1_error(ota1_error)
   );
 
   function automatic real peak(real held, real value);
     return (value > held) ? value : ((-value > held) ? -value : held);
   endfunction
 
+  // PLUSARGS
+  // Each value is returned, never passed by reference, and kept unless its plusarg is given,
+  // because the simulator (version 5.046) writes zero into an array element whose plusarg is
+  // absent, and garbles a reference to one.
+  function automatic real take(string name, real value);
+    real given;
+    if ($value$plusargs({name, "=%f"}, given)) return given;
+    return value;
+  endfunction
+
+  function automatic longint take_seed(string name, longint value);
+    longint given;
+    if ($value$plusargs({name, "=%h"}, given)) return given;
+    return value;
+  endfunction
+
   always #5 clk = ~clk;
 
   initial begin
-    void'($value$plusargs("amplitude_dbfs=%f", amplitude_dbfs));
+    amplitude_dbfs = take("amplitude_dbfs", amplitude_dbfs);
     void'($value$plusargs("points=%d", points));
-    void'($value$plusargs("dc_fs=%f", dc_fs));
+    dc_fs = take("dc_fs", dc_fs);
     void'($value$plusargs("dc_clocks=%d", dc_clocks));
     void'($value$plusargs("record=%s", path));
-    void'($value$plusargs("a1=%f", a1));
-    void'($value$plusargs("a2=%f", a2));
-    void'($value$plusargs("k1=%f", k1));
-    void'($value$plusargs("k2=%f", k2));
+    a1 = take("a1", a1);
+    a2 = take("a2", a2);
+    k1 = take("k1", k1);
+    k2 = take("k2", k2);
     for (int index = 0; index < 3; index++) begin
-      void'($value$plusargs($sformatf("gain1_%0d=%%f", index), gain1[index]));
-      void'($value$plusargs($sformatf("gain2_%0d=%%f", index), gain2[index]));
-      void'($value$plusargs($sformatf("offset%0d=%%f", index), offset[index]));
+      gain1[index] = take($sformatf("gain1_%0d", index), gain1[index]);
+      gain2[index] = take($sformatf("gain2_%0d", index), gain2[index]);
+      offset[index] = take($sformatf("offset%0d", index), offset[index]);
     end
-    void'($value$plusargs("settle1=%f", settle1));
+    offset_sigma = take("offset_sigma", offset_sigma);
+    settle1 = take("settle1", settle1);
     for (int index = 0; index < 5; index++) begin
-      void'($value$plusargs($sformatf("ronp%0d=%%f", index), ron_p[index]));
-      void'($value$plusargs($sformatf("ronn%0d=%%f", index), ron_n[index]));
+      ron_p[index] = take($sformatf("ronp%0d", index), ron_p[index]);
+      ron_n[index] = take($sformatf("ronn%0d", index), ron_n[index]);
     end
-    void'($value$plusargs("cs=%f", cs));
-    void'($value$plusargs("noise_rms=%f", noise_rms));
-    void'($value$plusargs("unit_sigma=%f", unit_sigma));
-    void'($value$plusargs("dither_steps=%f", dither_steps));
+    cs = take("cs", cs);
+    noise_rms = take("noise_rms", noise_rms);
+    ota1_offset = take("ota1_offset", ota1_offset);
+    flicker_k = take("flicker_k", flicker_k);
+    unit_sigma = take("unit_sigma", unit_sigma);
+    dither_steps = take("dither_steps", dither_steps);
+    seed_units = take_seed("seed_units", seed_units);
+    seed_comparators = take_seed("seed_comparators", seed_comparators);
+    if ($value$plusargs("flicker_record=%s", flicker_path)) begin
+      flicker_file = $fopen(flicker_path, "w");
+      if (flicker_file == 0) $fatal(1, "cannot write %s", flicker_path);
+    end
 
     // FROM POWER-DOWN TO READY
     #12 pd = 1'b0;
     wait (ready);
+    for (int index = 0; index < 3; index++) begin
+      $display("comparator_offset%0d_fs = %f", index, loop_model.threshold_offset[index]);
+      $display("dac_unit%0d = %f", index, loop_model.unit[index]);
+    end
 
     if (dc_clocks > 0) begin
 
@@ -96,11 +134,13 @@ module model_record;
         @(posedge clk);
         #1;
         code_sum += (2.0 * dout - 3.0) / 3.0;
+        if (flicker_file != 0) $fwrite(flicker_file, "%.9e %.9e\n", flicker, ota1_error);
         x1_peak = peak(x1_peak, x1);
         x2_peak = peak(x2_peak, x2);
         y_peak = peak(y_peak, y);
       end
       $display("mean_fs = %.9f", code_sum / dc_clocks);
+      if (flicker_file != 0) $fclose(flicker_file);
 
     end else begin
 

@@ -8,6 +8,21 @@ namespace eval blocks {
         cir/ota2.spice cir/int2.spice cir/quantizer.spice
     }
     variable model_binary [file join $root build model obj model_record]
+    variable osr 128
+    variable full_scale_v2 0.36          ;# (0.6 V differential)^2
+    variable noise_names {
+        thermal_band_v2 ktc_band_v2 flicker_k_v2 flicker_unchopped_band_v2 chopped_flicker_band_v2
+    }
+    variable ota1_offset_fs 0.01         ;# 6 mV, the offset row's limit
+    variable offset_sigma_fs [expr {10.0 / 3.0 / 150.0}]
+    # comparator offset draws: comparator seed, DAC unit seed
+    variable draws {
+        draw1 {5EEDC0FF00000001 5EED0DAC00000001}
+        draw2 {5EEDC0FF00000002 5EED0DAC00000002}
+        draw3 {5EEDC0FF00000003 5EED0DAC00000003}
+        draw4 {5EEDC0FF00000004 5EED0DAC00000004}
+        draw5 {5EEDC0FF00000005 5EED0DAC00000005}
+    }
 }
 
 proc blocks::read_text {path} {
@@ -68,13 +83,24 @@ proc blocks::simulate {name deck needs {extra {}}} {
     if {$failed} {
         error "$name: ngspice failed ($message), see [file join $work run.log]"
     }
+    figures_of $log $needs "$name ([file join $work run.log])"
+}
+
+# A finite number. Tcl takes nan and inf as doubles, and ngspice prints them for a failed figure.
+proc blocks::is_number {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *n* $value]}
+}
+
+# The figures that a log prints as "name = number". Any figure in needs that is missing or not
+# a finite number fails.
+proc blocks::figures_of {log needs origin} {
     set figures {}
     foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] {
         dict set figures $key $value
     }
     foreach key $needs {
-        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
-            error "$name: no figure $key in [file join $work run.log]"
+        if {![dict exists $figures $key] || ![is_number [dict get $figures $key]]} {
+            error "$origin: no figure $key"
         }
     }
     return $figures
@@ -210,11 +236,63 @@ proc blocks::loop_parameters {{sampler yes}} {
     return $parameters
 }
 
-# In-band input-referred noise at 85 C from the noise bench, in V^2 differential: thermal noise
-# folded from the whole closed-loop bandwidth, flicker noise in the measured band, and kT/C.
+# NOISE
+# In-band input-referred noise at 85 C from the noise bench, differential: white_v2 is the
+# sampled thermal noise of OTA1 with its PH2 switches and CH1, plus kT/C, in V^2, and
+# flicker_k_v2 is OTA1's unchopped flicker density times frequency (K in K / f), in V^2, which
+# the model chops itself. The bench's chopped figure is only an estimate, kept for comparison.
 proc blocks::noise_power {} {
-    set noise [simulate noise bench/noise.sp {thermal_band_v2 flicker_from_187hz_v2 ktc_band_v2} [list ".temp 85"]]
-    expr {[dict get $noise thermal_band_v2] + [dict get $noise flicker_from_187hz_v2] + [dict get $noise ktc_band_v2]}
+    variable noise_names
+    set noise [simulate noise bench/noise.sp $noise_names [list ".temp 85"]]
+    dict create \
+        white_v2 [expr {[dict get $noise thermal_band_v2] + [dict get $noise ktc_band_v2]}] \
+        flicker_k_v2 [dict get $noise flicker_k_v2] \
+        chopped_flicker_v2 [dict get $noise chopped_flicker_band_v2]
+}
+
+# The noise budget at 85 C: OTA1 with its PH2 switches and CH1 4.0e-11, kT/C 3.4e-11 and the
+# rest 0.5e-11 V^2 white, and the flicker K of the unchopped OTA1 (2.81e-10 V^2 from 20 Hz to
+# 24 kHz). The chopped estimate is K / (fs / 2) over the band, as the noise bench takes it.
+proc blocks::noise_budget {} {
+    set k [expr {2.81e-10 / log(24e3 / 20.0)}]
+    dict create white_v2 7.9e-11 flicker_k_v2 $k chopped_flicker_v2 [expr {$k / 3.072e6 * 24e3}]
+}
+
+# Model parameters of a noise dict: the white noise a sample over the whole Nyquist band, and
+# K, both in full scale (0.6 V differential).
+proc blocks::noise_parameters {noise} {
+    variable osr
+    variable full_scale_v2
+    dict create \
+        noise_rms [expr {sqrt([dict get $noise white_v2] * $osr / $full_scale_v2)}] \
+        flicker_k [expr {[dict get $noise flicker_k_v2] / $full_scale_v2}]
+}
+
+# COMPARATOR OFFSET DRAWS
+# The budget of 10 mV at 3 sigma at the summing node, where 1 FS of y is 150 mV. Each draw has
+# its own comparator and DAC unit seeds, which the model takes as plusargs.
+proc blocks::draw_arguments {name} {
+    variable draws
+    if {![dict exists $draws $name]} { error "no comparator draw $name" }
+    lassign [dict get $draws $name] comparators units
+    list +seed_comparators=$comparators +seed_units=$units
+}
+
+# The draw whose figure is worst, the lowest (low) or the highest (high). results holds, for
+# each draw, a dict of runs, each a dict of figures.
+proc blocks::worst_draw {results run figure sense} {
+    if {$sense ni {low high}} { error "worst_draw: sense is $sense, not low or high" }
+    set pick ""
+    dict for {name runs} $results {
+        set value [dict get $runs $run $figure]
+        if {![is_number $value]} { error "$name: $figure is '$value'" }
+        if {$pick eq "" || ($sense eq "low" && $value < $worst) || ($sense eq "high" && $value > $worst)} {
+            set pick $name
+            set worst $value
+        }
+    }
+    if {$pick eq ""} { error "no draws to pick from" }
+    return $pick
 }
 
 # MODEL RUNS
@@ -233,7 +311,7 @@ proc blocks::run_model {parameters arguments} {
         dict set figures $key $value
     }
     foreach key {x1_peak_fs x2_peak_fs y_peak_fs} {
-        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+        if {![dict exists $figures $key] || ![is_number [dict get $figures $key]]} {
             error "model printed no $key"
         }
     }

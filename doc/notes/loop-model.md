@@ -1,9 +1,9 @@
 # Loop model
 
 The real-number model (model/darvox_model.sv) runs the loop one sample a clock in Verilator
-(`make model`). It uses the architecture's names, and its DWA, sequencer and output register
-are rtl/darvox_logic.sv itself, compiled in. model/model_record.sv drives it with a coherent
-sine and writes one DOUT code a line, or with a DC input and prints the mean code.
+(`make model`). It uses the architecture's names, and its DWA, chopper toggle, sequencer and
+output register are rtl/darvox_logic.sv itself, compiled in. model/model_record.sv drives it with
+a coherent sine and writes one DOUT code a line, or with a DC input and prints the mean code.
 
 ## Equations
 
@@ -13,20 +13,36 @@ For each clock n, with the input u, the DAC level v and the states x1 and x2 in 
   where R_P and R_N are quartic fits of each side's resistance against that side's level.
 - y = u + a1 x1 + a2 x2 + d, with d the seeded uniform dither of 0.05 of a quantiser step. The
   summing capacitors take u through their own switches, so y does not see the sampler's lag.
-- The three comparators trip at -2/3, 0 and +2/3 of full scale plus their offsets.
+- The three comparators trip at -2/3, 0 and +2/3 of full scale plus their offsets. Each offset
+  is the nominal one of the quant_offset bench plus a seeded Gaussian draw of sigma
+  offset_sigma, made at power-up.
 - v is the sum of the three DAC units that the DWA selects, each unit 1 + 0.005 g with g a
-  seeded Gaussian drawn once at power-up.
+  seeded Gaussian drawn at power-up.
+- OTA1's input-referred offset and flicker noise enter int1 with the chopper sign c = +1 or -1:
+  e[n] = c[n] (vos + f[n]). c is taken from the logic's chop output at the strobe, which is
+  the chopper state through the PH2 in which int1 integrates the sample, because CHOP flips
+  only on the rising clock edge.
 - Each integrator with ratio k and OTA gain A moves to p x + g in, with
-  g = k / (1 + (1 + k) / A) and p = (1 + 1/A) / (1 + (1 + k) / A). A follows the output swing
-  through a quadratic in |x| through the OTA bench's gains at 0, 0.3 and 0.6 V differential
-  (0, 0.5 and 1 FS), held at its 1 FS value beyond.
+  g = k / (1 + (1 + k) / A) and p = (1 + 1/A) / (1 + (1 + k) / A). int1's input is
+  us + w + e - v, with w the white noise, and int2's is x1. A follows the output swing through
+  a quadratic in |x| through the OTA bench's gains at 0, 0.3 and 0.6 V differential (0, 0.5
+  and 1 FS), held at its 1 FS value beyond.
 - int1 leaves the share settle1 of its step unsettled at the end of PH2:
   x1[n+1] = x1' - settle1 (x1' - x1[n]). int2 has no settling bench, and the model takes its
   steps as settled.
-- The input-referred noise is a seeded Gaussian added to us, white, with the in-band power of
-  the noise bench.
 
-The seeds are named in the model (SEED_DITHER, SEED_NOISE and SEED_UNITS).
+The white noise w is a seeded Gaussian with the in-band power of the white noise figure. The
+flicker noise f is the sum of 22 sources, each seeded white noise through a one-pole lowpass,
+with corners an octave apart from fs/4 down to 0.73 Hz. Each source carries K ln 2, the power
+of one octave of K / f, so the sum has the one-sided density K / f across the band and up to
+fs/2. The sources start from their stationary spread at power-up, so a record has no start-up
+transient. The chopper takes the flicker noise and the offset to fs/2. What it leaves in band
+is the density near fs/2, about K / (fs/2) over the band.
+
+Every stream starts at the release of power-down from its seed through one SplitMix64 step
+(model-seed-streams.md). The dither, white noise and flicker noise seeds are parameters of the
+model (SEED_DITHER, SEED_NOISE and SEED_FLICKER). The DAC unit and comparator offset seeds are
+inputs, so each draw of the model bench brings its own.
 
 ## Parameters
 
@@ -42,43 +58,93 @@ their corner they run the block decks through $SIGNOFF_HEADER and $SIGNOFF_NETLI
 | OTA1 and OTA2 gain against swing | ota1 and ota2 benches, gains at 0, 0.3 and 0.6 V |
 | k1 | settle bench (extracted int1): the full DAC step over 0.6 V, with OTA1's finite gain at half the swing taken out |
 | settle1 | settle bench: the error left where a clocked PH2E falls, 77.4 ns after PH2 rises |
-| comparator offsets | quant_offset bench: trip points less their ideal levels, nominal devices |
+| nominal comparator offsets | quant_offset bench: trip points less their ideal levels, nominal devices |
+| comparator offset draws | 10 mV at 3 sigma at the summing node, where 1 FS of y is 150 mV: sigma 0.0222 FS of y |
 | R_P, R_N | sampler bench (extracted int1): each switch at five levels over +-0.85 FS |
-| noise | noise bench at 85 C: thermal noise folded from the whole closed-loop bandwidth over the OSR, flicker noise from 187.5 Hz to 24 kHz (the band that the measurement keeps), and kT/C |
+| white noise | noise bench at 85 C: thermal_band_v2 (OTA1 with its PH2 switches and CH1, sampled) plus ktc_band_v2 |
+| K of the flicker noise | noise bench at 85 C: flicker_k_v2, OTA1's unchopped 1/f density times frequency |
+| OTA1 offset vos | 6 mV (0.01 FS), the offset row's limit, not a block run |
+
+Noise figures are in V^2 differential and divide by 0.36 to be in FS^2. A noise bench that
+prints any of thermal_band_v2, ktc_band_v2, flicker_k_v2, flicker_unchopped_band_v2 or
+chopped_flicker_band_v2 without a finite number fails the model bench. The bench's own
+chopped_flicker_band_v2 is an estimate, printed beside the model's but not used by it.
 
 The loop bench leaves out the sampler run, because a DC input has no slope, and runs the model
-with no noise, no dither and no mismatch. The rppd resistors make noise in the noise bench's
-.noise runs (see noise-estimate.md).
+with no noise, no OTA1 offset, no dither and no mismatch. The rppd resistors make noise in the
+noise bench's .noise runs (see noise-estimate.md).
 
 ## Measurement
 
-The model bench records 65536 codes at -2 dBFS and at -3 dBFS, tone at bin 81, and measures them
-with tcl/spectrum.tcl. sqndr_db comes from the -2 dBFS record and thd_dbc from the -3 dBFS one.
-The in-band thermal noise is printed as an estimate twice: noise_estimate_dbfs from the model
-run with noise against the same run without it, and noise_bench_estimate_dbfs from the noise
-bench directly. The bench also prints the state peaks, every derived parameter and the area
-(drawn int1, routed logic die, and estimates for the other blocks from their device area times
-the ratio of the drawn int1 to its schematic's device area).
+The model bench runs five comparator offset draws (draw1 to draw5 in tcl/blocks.tcl, each with
+its own comparator and DAC unit seeds). Each draw records 65536 codes at -2 dBFS and at
+-3 dBFS, tone at bin 81, and tcl/spectrum.tcl measures them. sqndr_db is the lowest SQNDR of the
+-2 dBFS records and thd_dbc the highest THD of the -3 dBFS records. The bench prints every
+draw's figures and drawn offsets, and says that the draws assume the comparator offset budget,
+which the comparators of the schematic miss.
 
-## First results
+The in-band noise is printed as an estimate twice: noise_estimate_dbfs from the worst draw's
+run with noise against the same run without it, and noise_source_estimate_dbfs from the white
+figure and the chopped flicker estimate directly. The bench also prints the state peaks, every
+derived parameter and the area (drawn int1, routed logic die, and estimates for the other
+blocks from their device area times the ratio of the drawn int1 to its schematic's device
+area).
 
-`signoff sim signoff/darvox.toml model --corner slow`, as `make sweep` ran it on commit e453098
-(model, with parameters from the schematic blocks and the extracted int1):
+One record at -2 dBFS, where the quantiser overloads near the sine peaks, moves by a few tenths
+of a dB with the seeds or a small change of a parameter, and the worst of five draws by up to
+about 0.5 dB: in the first weight sweep below, the built weights (a1 = 1.696, a2 = 0.801) read
+89.4 dB and the grid pair a1 = 1.7, a2 = 0.8 read 88.9 dB.
+
+With `--at noise_budget=1` the bench takes the noise budget in place of the noise bench (white
+7.9e-11 V^2 in band and K = 3.96e-11 V^2, the unchopped 2.81e-10 V^2 from 20 Hz to 24 kHz over
+ln 1200), and says so in its output. The choice of weights uses it (amplitude-sweep.md). The
+rows run without it.
+
+tests/blocks.test checks the flicker noise on 24 records of the model's own sequence: with the
+chopper sign held, bins 4 to 256 carry K ln(256.5/3.5) within 10%, and with the logic's CHOP the
+in-band residual falls by more than 20 dB. The test needs the model binary (`make model`).
+
+## Choice of weights
+
+The weights were chosen by `tclsh tcl/sweep.tcl --schematic` on the former summing capacitors
+(a1 = 1.7, a2 = 0.8): the model bench at slow with noise_budget=1, then every grid pair at -2 dBFS
+and at 0.85 FS, each the worst of the five draws. The best pair that was stable at 0.85 FS with
+x2 within 1 FS was a1 = 1.1, a2 = 0.6 at 90.9 dB, against 88.9 dB for a1 = 1.7, a2 = 0.8 in the
+same sweep, and the summing capacitors were changed to it (quantizer-fill-capacitor.md). The
+sweep on the new capacitors, recorded in amplitude-sweep.md, has its own best pair within
+0.5 dB of the built one. An ideal loop with the same draws and noise (weights-ideal.md) puts
+a1 = 1.1, a2 = 0.6 within 0.6 dB of the best pair of its grid as well.
+
+## Results at slow
+
+`signoff sim signoff/darvox.toml model --corner slow --schematic -j 1 --out
+build/signoff/work.model.bench` (model, with parameters from schematic block runs, int1 included,
+because the drawn int1 had no CHOP port yet; OTA1 and the noise bench as they stood in the
+working tree, not committed):
 
 | Figure | Value |
 |---|---|
-| sqndr_db at -2 dBFS | 85.1 dB |
-| sqnr without noise | 93.1 dB |
-| thd_dbc at -3 dBFS | -97.2 dBc |
-| noise estimate | -87.9 dBFS (model), -87.8 dBFS (noise bench) |
-| peaks at -2 dBFS, x1, x2, y | 0.66, 0.75, 1.59 FS |
-| k1, settle1 | 1.0012, 290 ppm |
-| OTA1 gain at 0, 0.5, 1 FS | 58.4, 57.8, 53.0 dB |
+| sqndr_db at -2 dBFS, worst of five draws | 90.5 dB (draws 90.5 to 90.8 dB) |
+| sqnr without noise, same draw | 96.0 dB |
+| thd_dbc at -3 dBFS, worst of five draws | -102.4 dBc |
+| noise estimate | -93.9 dBFS (model), -93.3 dBFS (noise bench: white 8.4e-11 V^2, chopped flicker 2.2e-13 V^2) |
+| K of the flicker noise | 2.8e-11 V^2 |
+| peaks at -2 dBFS, x1, x2, y | 0.74, 0.83, 1.28 FS |
+| a1, a2 | 1.100, 0.600 |
+| k1, settle1 | 0.9994, 81 ppm |
+| OTA1 gain at 0, 0.5, 1 FS | 60.3, 59.7, 54.9 dB |
 | OTA2 gain at 0, 0.5, 1 FS | 52.0, 51.6, 48.2 dB |
-| comparator offsets | +0.058, +0.000, -0.035 FS of y |
+| nominal comparator offsets | +0.117, -0.000, -0.096 FS of y |
 
-The SQNDR misses 88 dB because of OTA1's flicker noise (sqndr-attempts.md). THD meets -90 dBc
-and the -95 dBc stretch figure.
+Both rows are met in this run, sqndr with 2.5 dB and thd with 12 dB to spare, and the budget's
+aim of 89 dB at slow with 1.5 dB. An earlier run of the same command, on an OTA1 with 0.1 dB
+more gain, read 90.0 dB and -103.5 dBc, which shows the scatter of the worst of five records. The
+same bench with noise_budget=1 read 90.5 dB and -103.1 dBc (the run of amplitude-sweep.md).
+
+With the chopper frozen by tests/faults/chop_frozen.patch, applied to a copy of the RTL and
+built into a copy of the model, the parameters of the run above read 86.3 dB at -2 dBFS (worst
+of the five draws, against 90.5 dB with the logic as it is), so the sqndr row sees a chopper
+that stops.
 
 ## Agreement
 
@@ -89,3 +155,7 @@ error. The sampled state peaks differ more: at +-0.5 FS the transistors' x1 reac
 FS at the end of PH2, the model's 0.33 FS. At 0 FS both are near 0.35 FS. We have not traced the
 difference; the first clocks after READY, where the two start from the reset state with
 different quantiser inputs, are the first place to look.
+
+`signoff sim signoff/darvox.toml loop --corner tt --at dc_fs=0 --schematic -j 1` with the
+chopper and the new weights (schematic int1) read a model gap of 0.00014 FS and one CHOP edge a
+clock. The other corners and inputs were not run.
