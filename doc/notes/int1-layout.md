@@ -1,74 +1,111 @@
 # First integrator layout
 
-The first integrator (int1 with its OTA1) is drawn by layout/int1.tcl, a Magic script that places the kit's own device generators and computes every coordinate and wire of this core. `make layout` runs it in batch with the kit's magicrc and writes build/layout/int1.gds, and layout/extblock.py then adds the EXTBlock layer that Magic leaves out of the rppd cells. `make layout-png` draws doc/img/int1_layout.png from the built GDS with layout/png.py. No GDS or .mag is committed.
+The first integrator (int1 with its chopper-stabilised OTA1) is drawn by layout/int1.tcl, a Magic script that places the kit's own device generators and computes every coordinate and wire of this core. `make layout` runs it in batch with the kit's magicrc and writes build/layout/int1.gds, and layout/extblock.py then adds the EXTBlock layer that Magic leaves out of the rppd cells. `make layout-png` draws doc/img/int1_layout.png from the built GDS with layout/png.py. No GDS or .mag is committed.
 
 ![int1 layout](../img/int1_layout.png)
 
 ## Units
 
-Magic's cap_cmim generator takes at most 30 um a side, so the schematic was redrawn in units that it can place, and LVS compares like with like:
+Magic's cap_cmim generator takes at most 30 um a side, so the schematic is drawn in units that it can place, and LVS compares like with like:
 
-| Capacitor | Schematic before | Units now |
+| Capacitor | Value a side | Units |
 |---|---|---|
-| Cu (XCUP0 to XCUN2) | 1.5 pF, 31.62 um | two 0.75 pF units, 22.36 um |
-| Ci1 (XCIP, XCIN) | 4.5 pF, 54.77 um | six 0.75 pF units, 22.36 um |
-| OTA1 compensation (XCCP, XCCN) | 1.6 pF, 32.7 um | two 0.8 pF units, 23.09 um |
+| Cu (XCUP0A to XCUN2B) | 1.5 pF | two 0.75 pF units, 22.36 um |
+| Ci1 (XCIP0 to XCIN5) | 4.5 pF | six 0.75 pF units, 22.36 um |
+| OTA1 compensation (XCCP0 to XCCN2) | 2.4 pF | three 0.8 pF units, 23.09 um |
 
-OTA1 is now the subcircuit ota1_core, which int1 instantiates and the layout matches. The subcircuit ota1, with the same ports as before, wraps the core with the estimated plate and wire loads for the ota1 testbench. int1's schematic carries no estimated loads any more, since every bench simulates its extraction through the layout key in signoff/darvox.toml.
+int1 instantiates OTA1 as the subcircuit ota1_core, which the layout matches. The subcircuit ota1 wraps the core with estimated plate and wire loads for the ota1 testbench only. int1's schematic carries no estimated loads, since every bench simulates its extraction through the layout key in signoff/darvox.toml.
 
 ## Floorplan
 
-The block is a stack of rows, top to bottom:
+The block is a stack of rows under the unit array, each centred on the array's axis:
 
 - the unit array of Cu and Ci1, six rows of eight 0.75 pF cells with a ring of dummies (both plates on VSS);
-- the reference switches and their DAC gating, then the input, top-plate, bootstrap, CMFB and reset switches, in PMOS and NMOS rows;
-- the OTA1 PMOS row (output sources, tail, input pair in its own well) and NMOS row (loads and output devices);
-- the rppd row (the two 400 kohm mid-point resistors and the nulling resistors) and the row of compensation, mid-point and CMFB sense capacitors beside the output stage;
-- the boot, refresh and CMREF capacitors.
+- the PMOS switch row: the reference PMOS and DAC gating of each unit, the boot PMOS in their own wells at the ends, and on the axis the SEL inverters and the chopper's retiming flip-flop;
+- the NMOS switch row: the boot capacitors at the ends, then the boot NMOS, and the reference NMOS, input switches and DAC gating of each unit;
+- the CMFB row: the refresh capacitors and XCCR at the ends, the top-plate switches, the CMFB switches, and the reset and CMREF devices in the middle;
+- the OTA1 PMOS row: PD inverter, CMC clamp, chopper drive and tail, then the input pair in its own well and the output sources;
+- the OTA1 NMOS row: chopper drive, CH1, the loads, CH2, the PD clamps and the output devices;
+- the rppd row: XR1 and XR2 with their MID ends at the axis, the nulling resistors between them and XCR1 and XCR2 at the ends;
+- the compensation row: XCSP, the six Cc units and XCSN.
 
-In the live 6 x 4 core of the array every P unit sits on a pair of places symmetric about the centre, and the N units are the mirror image of the P units, so each Cu and both Ci1 have their centroid at the array's centre. The input pair is drawn as XM1, XM2, XM2, XM1 (four fingers each) with dummies at both ends. The loads are XM3, XM4, XM4, XM3, the output devices XM5 and XM6 in two such groups, and the output sources XM7 and XM8 alternate in five pieces each, all with shorted dummies at the row ends.
+The switch rows sit right under the array they serve, and the OTA under them, so the nets of the array run down short trunks between the array's cells. In every switch row the N half is the mirror image of the P half: the P cells of units 2, 1 and 0 run towards the axis and the N cells run away from it in reverse order, each device mirrored with its gate via on the right, so that every switch of the N side has the same neighbours as its P twin.
 
-Each transistor row has a tap strip under its devices and a channel of metal3 tracks below it, one track a net. Every source, drain, gate and tap drops to its track on a metal2 stub. Under a capacitor row the tracks run on metal3 beneath the plates: a bottom plate drops through a via stack inside its own footprint, and a top plate leaves on TopMetal1 into the 4 um gap beside its cell and drops there. A net on more than one row has a metal4 trunk left of the block. VDD and VSS have 1.2 um tracks in the transistor rows and 3 um trunks. The two nets of a differential pair never share a boundary: tracks and trunks put a shared net between them, and under a capacitor row the tracks are mirrored about the shared nets.
+## Matching
+
+The OTA1 sizes are a table at the top of the script (width of a finger, length, fingers and fingers a piece). The pieces of a matched set alternate in common centroid, with a shorted dummy of the same finger at each end.
+
+| Set | Drawn as | Order |
+|---|---|---|
+| input pair XM1, XM2 | 16 fingers of 8u/0.5u each, pieces of four, in the TAIL well | ABBA ABBA, dummies on TAIL |
+| CH1 XMA1 to XMA4 | 4 fingers of 8u/0.13u each, pieces of two | ABCD DCBA, dummies on VSS |
+| loads XM3, XM4 | 12 um as four fingers of 3u/2u each | ABBA ABBA |
+| CH2 XMB1 to XMB4 | as CH1 | ABCD DCBA |
+| output devices XM5, XM6 | 12 fingers of 4u/2u each, pieces of three | ABBA ABBA |
+| output sources XM7, XM8 | 24 fingers of 4u/1u each, pieces of six | ABBA ABBA |
+| Cu and Ci1 | the array | P units on point pairs about the centre, N units their mirror image |
+| Cc | three units a side in one row | P N N P P N, centroids a third of a pitch apart |
+| XR1, XR2 | 28 straight segments of 0.5u x 27.5u each | side by side, mirrored about the axis |
+
+Three units a side cannot share one centroid in a row, so the Cc pattern is the closest one. A 400 kohm resistor is a chain of straight segments joined on metal2 at alternate ends, each segment in its own guard ring.
+
+## Routing
+
+Each row has a channel of metal3 tracks below its devices, and every source, drain, gate and tap drops to its track on a metal2 stub. Nets that do not overlap along a row share a track, so a channel holds far fewer tracks than nets. Under the array every net keeps its own track, spread as far as the cells allow: a bottom plate drops through a via stack inside its own footprint, and a top plate leaves on TopMetal1 into the gap beside its cell and drops there.
+
+A net on more than one row has a metal4 trunk at the column where its tracks come out shortest, avoiding the via stacks of the capacitors and, across the array, running only in the gaps between cells. A pair gets trunks mirrored about the axis unless that costs more than 20 um of track. VDD and VSS have 1.2 um tracks and 3 um trunks left of the block.
+
+These rules keep the couplings that the first drawing showed to matter:
+
+- The two nets of a pair never share a boundary. Where both run along a row, a third net runs between them and both are stretched over the same span, or a free track separates them. Their trunks keep 3.2 um apart.
+- CMC runs between X1P and X1N wherever both run, with the three stretched over the same span.
+- The chopper clocks run between the nets that they switch: CKB between AIP and AIN, CK between G1 and G2. Each clock then couples equally to both sides.
+- The nets that float while a clock edge can reach them (AIP, AIN, TP, TN, G1 and G2) never lie on a track beside a clock, phase, boot or DAC-gating line, their trunks keep 3.2 um from such trunks, and no trunk runs along the stubs of the other kind.
 
 Every port of int1 is labelled on its trunk (or its only track) in the top cell, in int1's port order. P1EB and P2EB drive nothing inside int1 and have a labelled stub of their own. BP0 and CMC are labelled too, because the sampler and settling testbenches probe them.
 
 ## Results
 
-| Figure | Value | Run |
+The drawing was signed off with `signoff run signoff/int1.toml` (SIGNOFF PASS); all simulated figures come from its Magic extraction (capacitance only). The first drawing's figures are those of the same command in `bash .ci/run` on a clean clone of commit 0561bcb, before OTA1 was chopped and resized.
+
+| Figure | This drawing | First drawing |
 |---|---|---|
-| DRC (kit deck) | 0 errors | `signoff run signoff/int1.toml` in `bash .ci/run`, clean clone of commit 0561bcb |
-| LVS | match | same run |
-| int1.area_um2 | 125,185 um2 | same run |
-| int1.wiring_fF | 3,837 fF | same run, extracted |
-| settling_extracted at slow | 65.5 ns (at most 70) | same run, extracted |
-| first layout, commit 7f12248 | 3,822 fF, 66.3 ns | `signoff run signoff/int1.toml`, before the boot capacitor and CMC repairs |
-| settle.time_ns at slow, schematic with estimated loads | 62.3 ns | `signoff sim signoff/darvox.toml settle --corner slow`, commit 8902062 |
-| offset.vos_mv at tt, 30 samples, 3 sigma, schematic | -3.33 mV | `signoff sim signoff/darvox.toml offset --corner tt --samples 30`, commit 02aaf5b |
-| offset.vos_mv, 30 samples, 3 sigma, extracted | tt -4.33 mV, slow -4.66 mV, fast -4.22 mV (within +-6) | same command at each corner, commit 5d4a15f |
-| loop at tt, DC -0.5 FS, extracted int1 | code error 0.0019 FS, 1.054 mW, READY at 4.46 us | `signoff sim signoff/darvox.toml loop --corner tt --at dc_fs=-0.5`, commit 5d4a15f |
+| DRC (kit deck) | 0 errors | 0 errors |
+| LVS | match | match |
+| int1.area_um2 | 78,904 um2 | 125,185 um2 |
+| int1.wiring_fF | 3,111 fF | 3,837 fF |
+| settling_extracted at slow (at most 70 ns) | 59.7 ns | 65.5 ns |
+| planted fault (one P unit of Cu0 on the N side's nets) | caught by LVS | caught by LVS |
 
-The planted fault tests/faults/cu_unit_wrong_side.patch (one P unit of Cu0 marked as an N unit) is caught by LVS in the same sign-off run.
+The block is 230.6 um wide and 342.2 um tall. It holds more than the first drawing (the two choppers, their drive and retiming flip-flop, a larger OTA1 and a third Cc unit a side) in 37% less area and with 19% less wiring.
 
-## Settling of the drawn layout
+Couplings in the extracted netlist of the same run:
 
-The extracted settling at slow leaves 3.7 ns of the 70 ns, so OTA1 was not changed. The first DRC-clean layout (commit 6c74525), with its trunks and tracks in alphabetical order, settled in 61.6 ns at slow. It had 186 fF between X1P and X1N, 74 fF between AIN and AIP and 59 fF between D1 and D2, because each pair ran side by side over the whole block. Separating the pairs brought these to 49 fF, 16 fF and 8 fF, and the settling to 66.3 ns. The step response is a clean exponential in both layouts, but the final one has a slower tail (about 12 ns against 6 ns below 0.5 mV of error). Putting 137 fF between X1P and X1N and 50 fF between D1 and D2 back into the final extraction by hand gave 62.9 ns, so the differential load on the two stages acted as extra compensation at slow. Moving every coupling of the mid-point node MID to ground left the figure at 66.2 ns. If the margin is needed later, the compensation (Cc or the nulling resistor) is where to look, not the layout.
+| Coupling | P side | N side |
+|---|---|---|
+| CKB to AIP, AIN | 4.36 fF | 4.33 fF |
+| CK to G1, G2 | 13.50 fF | 14.04 fF |
+| CMC to X1P, X1N | 32.6 fF | 34.8 fF |
+
+Two rows of signoff/darvox.toml that the drawing can move were run on the same built layout, with int1 as its extraction (`signoff sim signoff/darvox.toml offset --corner C`, 30 samples, and `signoff sim signoff/darvox.toml sampler --corner slow`):
+
+| Figure | slow | tt | fast | Limit |
+|---|---|---|---|---|
+| offset.vos_mv, chopped, 3 sigma | -0.39 mV | -0.46 mV | -0.46 mV | within +-1.5 mV (offset_chopped) |
+| sampler.dr_ohm | 67.8 ohm | | | at most 200 ohm (sampler_tracking) |
+
+The schematic reads -0.42, -0.49 and -0.73 mV for the same offset (Chopper-stabilised OTA1, Results), and the extracted figures lie within their spread. The other rows of the macro were not run on this drawing.
 
 ## Design failures
 
-- Magic's snaked rppd (nx with snake 1) has a poly spacing error (Gat.b) at its far contact for both even and odd nx. The 400 kohm resistors are now 22 straight segments of 35 um each, joined on metal2 at alternate ends.
-- The segments first shared their guard rings. The ring contacts of neighbouring segments overlapped off-grid and merged into contact bars, which gave thousands of CntB errors. Each segment now keeps its own ring, and the rings meet through the substrate.
+Failures met in this drawing have notes of their own: "Generator names in the int1 layout", "Metal4 notch between a trunk and a capacitor stack" and "Clock couplings onto floating nodes of int1". Those of the first drawing remain the reasons for several rules of the script:
+
+- Magic's snaked rppd (nx with snake 1) has a poly spacing error (Gat.b) at its far contact for both even and odd nx, so a long rppd is a chain of straight segments.
+- Segments that shared their guard rings had ring contacts that overlapped off-grid and merged into contact bars, which gave thousands of CntB errors. Each segment keeps its own ring, and the rings meet through the substrate.
 - The rppd cells had no EXTBlock, so LVS saw no resistor at all. layout/extblock.py copies each rppd cell's PolyRes marker to EXTBlock in the built GDS.
-- A gate stub and the first drain of a diode-connected device or a dummy land 0.6 um apart on the same track, which gave metal2 spacing and metal3 notch errors. Pins of one net closer than 1 um now share their pads.
+- A gate stub and the first drain of a diode-connected device or a dummy land 0.6 um apart on the same track, which gave metal2 spacing and metal3 notch errors. Pins of one net closer than 1 um share their pads.
 - Minimum-area errors came from the contacts of the 0.3 um devices (metal1), single-pin tracks (metal3) and 0.36 um via pads (metal4). The narrow devices get extra metal1, tracks are at least 1 um long and every via pad is 0.4 um.
-- The analog configuration first failed its settling row because the bias cell, listed as a cell without a layout, was counted as undrawn. The settling testbench now includes the bias schematic itself, and signoff/int1.toml lists only int1 and ota1_core.
-- The first drawn boot circuit put about 95 fF of wiring on the gate line and boosted plate of
-  each 0.4 pF boot capacitor, so the switch resistance doubled at slow (sampler_tracking 411 ohm
-  against 200). The boot capacitors are now 0.8 pF (doc/notes/extracted-run-regressions.md).
-- The CMFB sense node CMC ran beside X1P in some channels and beside X1N in others (38 fF
-  against 24 fF), and the common mode of x1 moved by about 45 mV a volt of differential swing,
-  which failed the wake-up row. The track order now keeps CMC between X1P and X1N wherever both
-  run (58.8 fF and 60.8 fF).
-- Magic exits 0 when layout/int1.tcl stops on an error, and the build kept the GDS of the run
-  before. A trial boot capacitor of 0.125 pF failed the script's track check ("10 tracks do not
-  fit under its capacitors") and the old layout was extracted as if it were the new one. The
-  Makefile now removes the GDS before Magic runs, so a failed script fails the build.
+- The first drawn boot circuit put about 95 fF of wiring on the gate line and boosted plate of each 0.4 pF boot capacitor, so the switch resistance doubled at slow. The boot capacitors are now 0.8 pF, and they sit beside the boot circuits in the NMOS switch row.
+- The CMFB sense node CMC ran beside X1P in some channels and beside X1N in others (38 fF against 24 fF), and the common mode of x1 moved by about 45 mV a volt of differential swing, which failed the wake-up row. CMC now runs between X1P and X1N wherever both run.
+- The first drawing put X1P and X1N, AIN and AIP, and D1 and D2 side by side over the whole block (186 fF, 74 fF and 59 fF). The pairs are now kept apart.
+- Magic exits 0 when layout/int1.tcl stops on an error, and the build kept the GDS of the run before, which was then extracted as if it were the new one. The Makefile removes the GDS before Magic runs, so a failed script fails the build.
