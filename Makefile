@@ -88,7 +88,7 @@ range: rtl layout
 signoff: rtl cells model layout
 	$(SIGNOFF) run signoff/darvox.toml
 
-test: rtl
+test: rtl model
 	tclsh tests/run.tcl
 
 clean:
