@@ -165,12 +165,12 @@ module darvox_model #(
   // The strobe falls before the rising clock edge, so y is taken from the held states, and the
   // DAC level of this clock follows SEL before the edge moves the pointer. The summing
   // capacitors take u through their own switches, so only int1 sees the sampler's error.
-  // CHOP flips on the rising edge, so the state that it holds at the strobe is the one that
-  // int1 integrates with in the coming PH2.
+  // CHOP flips on the rising edge, and int1 retimes it to the fall of PH2, so in the coming PH2
+  // int1 still integrates with the state before the one that CHOP holds at the strobe.
   always @(negedge clk) begin
     u_sampled = u - cs * u_slope * 0.5 * (switch_r(ron_p, u) + switch_r(ron_n, -u));
     y = u + a1 * x1 + a2 * x2 + dither_steps * STEP * (uniform(state_dither) - 0.5);
-    chop_sign = chop ? -1.0 : 1.0;
+    chop_sign = chop ? 1.0 : -1.0;
   end
 
   always @(posedge clk) begin
