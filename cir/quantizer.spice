@@ -47,17 +47,17 @@ XMB4 QB Q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 * SUMMING CAPACITORS
 * The weights are the capacitor ratios, edge capacitance included. The fill capacitor holds the
 * summing node at 0.88 pF a side whatever the weights, so the share of y that reaches the
-* comparators, and with it the ladder thresholds, stays the same. Its plate reaches VCM through
-* the same switches as a signal plate, because the threshold caps copy the summing node's
-* response to the strobe kickback, and a fill plate tied to VCM moved the Q0 and Q2 trip points
-* towards zero by more than 0.1 FS of y.
+* comparators, and with it the ladder thresholds, stays the same. Its plate must not be held
+* hard at VCM, because the threshold caps copy the summing node's response to the strobe
+* kickback, and a fill plate tied to VCM moved the Q0 and Q2 trip points towards zero by more
+* than 0.1 FS of y.
 XCUP SUMP UP cap_cmim w=12.91u l=12.91u ; 0.252 pF, weight 1 on u
 XCUN SUMN UN cap_cmim w=12.91u l=12.91u ; 0.252 pF
 XCFP SUMP FIRSTP cap_cmim w=13.545u l=13.545u ; 0.277 pF, weight 1.1 on x1
 XCFN SUMN FIRSTN cap_cmim w=13.545u l=13.545u ; 0.277 pF
 XCSP SUMP SECONDP cap_cmim w=9.99u l=9.99u ; 0.151 pF, weight 0.6 on x2
 XCSN SUMN SECONDN cap_cmim w=9.99u l=9.99u ; 0.151 pF
-XCDP SUMP FILLP cap_cmim w=11.52u l=11.52u ; 0.201 pF fill, on VCM in both phases
+XCDP SUMP FILLP cap_cmim w=11.52u l=11.52u ; 0.201 pF fill, on VCM through a resistor
 XCDN SUMN FILLN cap_cmim w=11.52u l=11.52u ; 0.201 pF fill
 
 * signal plates follow u, x1 and x2 in PH1
@@ -78,11 +78,13 @@ XRSN VCM SECONDN P2 P2B VDD VSS quantizer_tgate
 XRMP VCM SUMP P2 P2B VDD VSS quantizer_tgate
 XRMN VCM SUMN P2 P2B VDD VSS quantizer_tgate
 
-* fill plates on VCM in both phases
-XSDP VCM FILLP P1 P1B VDD VSS quantizer_tgate
-XSDN VCM FILLN P1 P1B VDD VSS quantizer_tgate
-XRDP VCM FILLP P2 P2B VDD VSS quantizer_tgate
-XRDN VCM FILLN P2 P2B VDD VSS quantizer_tgate
+* fill plates on VCM
+* A resistor holds the fill plate through the strobe as a switched plate is held, because it
+* settles in about 4 ns, and it keeps the plate at VCM in power-down. The plate on two
+* transmission gates floated in power-down, and the loop and power-down runs stopped on a time
+* step too small at the PD release.
+XRDP FILLP VCM VSS rppd w=0.5u l=38.5u ; about 20 kohm
+XRDN FILLN VCM VSS rppd w=0.5u l=38.5u ; matched to XRDP
 
 XWSP SUMP VSS cparasitic c=25f ; wire to three comparators
 XWSN SUMN VSS cparasitic c=25f

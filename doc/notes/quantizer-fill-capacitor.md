@@ -42,3 +42,24 @@ with a1 = 1.1, a2 = 0.6 and the worst of its five comparator draws: the SQNDR at
 90.3 dB with the new nominal offsets and 90.8 dB with the former ones, a difference within the
 scatter of the records. The mismatch rows judge the spread about the mean, so they do not see
 this shift.
+
+## Fill plate through a resistor
+
+With the fill plate on two transmission gates, the plate floated in power-down, when the phases
+block holds every switch open. The power-down run at fast (int1 schematic) stopped on a time step
+too small 12 ns after the PD release, and in the sign-off run of commit 221cb04 (extracted int1)
+two loop runs at tt stopped the same way, one 0.5 ns after the PD release and one during the
+conversion. The same power-down run with the former summing capacitors, which have no fill plate,
+passed (0.565 uA).
+
+The plate now reaches VCM through a 20 kohm rppd. With the 0.2 pF plate that settles in about
+4 ns, so through the sub-nanosecond strobe the plate is held as a switched plate is, and in
+power-down it sits at VCM. The static quantiser bench gave no wrong code at tt, slow and fast,
+and the nominal offsets (`signoff sim signoff/darvox.toml quant_offset --corner tt,slow,fast
+--samples 0`, schematic) are:
+
+| Corner | Q0 (mV) | Q1 (mV) | Q2 (mV) |
+|---|---|---|---|
+| tt | 6.6 | 0.0 | -5.2 |
+| slow | 14.1 | 0.0 | -10.8 |
+| fast | -0.5 | 0.0 | 1.6 |
