@@ -67,3 +67,16 @@ a step. With the noise above as white input noise the SQNDR estimates at -2 dBFS
   there. A change of weights changes the summing capacitors and the quantiser testbench.
 - The chopper switches sit beside OTA1's input pair and first-stage outputs, so the capacitor
   array and the compensation drawn now remain valid.
+
+## After the chopper
+
+OTA1 is now chopped (ota1-chopper.md), and the noise bench is the command bench
+bench/noise.tcl. It runs bench/noise.sp at 85 C and splits the thermal figure by the integrated
+output noise of each device into OTA1, the PH2 switches, the input chopper CH1 and the rest.
+.noise cannot chop, so the bench keeps the unchopped flicker figures, prints K (the flicker
+density times frequency, from the 20 Hz to 24 kHz band), and takes the flicker left in band as
+the 1/f density at fs/2 times the band. The model takes the white figure (thermal and kT/C) as
+white noise and builds the flicker as a seeded 1/f sequence from K, which it multiplies by the
+chopper sign of the compiled logic. The figures at slow are in sqndr-attempts.md. The
+compensation did change after all (2.4 pF), because the chopper leaves the pair free to trade
+flicker for thermal noise.

@@ -1,6 +1,6 @@
-# SQNDR below 88 dB
+# SQNDR below 88 dB, and the chopper that closed it
 
-The model bench at slow reads 85.1 dB of SQNDR at -2 dBFS against the 88 dB of the
+Before the chopper, the model bench at slow reads 85.1 dB of SQNDR at -2 dBFS against the 88 dB of the
 specification (model, commit e453098, see loop-model.md). Without the input-referred noise the
 same record gives 93.1 dB, so the loop itself has 5 dB of margin and the noise takes it. The
 noise bench at slow and 85 C gives, in band and differential:
@@ -43,3 +43,24 @@ fs/2. That changes the architecture (a chopper clock from the logic, switches be
 pair and the first-stage outputs, and the drawn int1), so it needs its own design review before
 it is built. The sqndr row stays on the pending list with 85.1 dB, and the weights stay at
 a1 = 1.7, a2 = 0.8.
+
+## Chopper
+
+OTA1's first stage is now chopped, and OTA1 was resized for thermal noise (ota1-chopper.md). The
+noise bench at slow and 85 C (`signoff sim signoff/darvox.toml noise --corner slow`, schematic)
+then reads, in band and differential:
+
+| Contributor | V^2 |
+|---|---|
+| OTA1 with its PH2 switches and CH1, thermal | 4.90e-11 |
+| OTA1 flicker left by the chopper | 2.2e-13 |
+| kT/C | 3.4e-11 |
+| total | 8.4e-11 (-93.3 dBFS) |
+
+The weights moved to a1 = 1.1, a2 = 0.6 (amplitude-sweep.md, weights-ideal.md), where the slow
+model without noise reads about 96 dB. The model bench takes the worst of five seeded draws of
+the comparator offsets at their budget, each with its own DAC unit draw, and reads SQNDR_FIGURE
+at -2 dBFS at slow (model, sign-off run of SIGNOFF_COMMIT), so the row is met with
+MARGIN_FIGURE of margin. The thermal noise of OTA1 stays 23% over its budget line, which costs
+about 0.3 dB. The frozen chopper of the planted fault chop_frozen read 86.3 dB in a hand run of
+the model.
