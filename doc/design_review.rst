@@ -37,7 +37,9 @@ integrator, made without simulation; C4 was found while building it.
        on-resistance to move by less than 0.2 kohm over the input range.
      - ``sampler`` bench (row ``sampler_tracking``, both switches ramped); the model takes each
        side's resistance against level, so the ``thd`` and ``sqndr`` rows carry the tracking
-       error, and the planted fault ``boot_cap_unmatched`` must fail ``thd``.
+       error, and the planted fault ``boot_cap_unmatched`` must fail ``sampler_tracking``. With
+       the first drawing it failed ``thd`` too (-87.4 dBc); the redrawn int1 carries less wire
+       on the gate line, and the fault leaves THD at -100.6 dBc, so ``thd`` no longer sees it.
    * - R3
      - Ideal loop at 0.794 FS. y reaches 1.57 FS and x2 0.57 FS after 33 clocks, while OTA2 was
        sized for 0.2 V. The model took gain against swing from OTA1 only and would be optimistic.

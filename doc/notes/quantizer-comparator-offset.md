@@ -42,3 +42,14 @@ loop model (parameters of the model bench at slow) with three sets of offsets, i
 A part at the 3 sigma offsets loses 5 dB of SQNDR and 11 dB of THD at -2 dBFS, and reads
 -83.5 dBc of THD at -3 dBFS against the -90 dBc row, so the 10 mV budget is needed and the model's sqndr and thd rows, which take the nominal offsets, do not
 cover the mismatch.
+
+## Sensitivity of the chopped loop to threshold errors
+
+With the chopped OTA1 and the weights a1 = 1.1, a2 = 0.6, a copy of the quantizer whose two
+middle ladder resistors were 20% short (outer trip points about 0.14 to 0.17 FS of y inside their
+places, some 21 to 26 mV at the summing node) read 89.8 dB of SQNDR and -103.4 dBc of THD in the
+model bench at slow (`signoff sim signoff/darvox.toml model --corner slow` on that copy, worst of
+the five comparator draws, int1 extracted). The design itself read 90.5 dB and -101.9 dBc in the
+sign-off run of commit 221cb04. Threshold errors of the size of the measured comparator offsets
+therefore cost the loop less than the earlier estimate at a1 = 1.7, a2 = 0.8 (-83.5 dBc), so this copy was not kept as a
+planted fault for the thd row.
