@@ -68,4 +68,7 @@ cready ready 0 20f
 * 1 and take half as many time points again; signoff/darvox.toml sets xtrtol back to 7, ngspice's
 * default for an analog circuit.
 .option method=gear reltol=1e-3 klu
+* A 1 Tohm shunt on every node, a few nA in all against the microamperes of power-down. Without
+* it the loop at slow and 0 FS stopped on a time step too small 142 ns after the PD release.
+.option rshunt=1e12
 .tran 1n {tstop} 0 8n

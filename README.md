@@ -11,12 +11,12 @@ synthesises from it, and in the power-down simulation as the kit's standard cell
 block.
 
 ```
- INP/INN --+---------------------------------------------------+ 0.25 pF (u)
+ INP/INN --+---------------------------------------------------+ 0.252 pF (u)
            |  3 x Cu (sample in PH1, DAC in PH2)                |
-           +--> int1 (OTA1, Ci1, SC-CMFB) -- x1 --+--> int2 -- x2 + 0.425 pF (x1), 0.2 pF (x2)
-                  ^                               +--------------+
-                  | SEL[2:0]                                     v
-             +----+-----+   Q[2:0]   +---------------------------------+
+           +--> int1 (chopped OTA1, Ci1, SC-CMFB) -- x1 --+--> int2 -- x2 + 0.277 pF (x1), 0.151 pF (x2)
+                  ^ ^                                     +------------+ 0.201 pF fill
+                  | | SEL[2:0], CHOP                                   v
+             +----+-+---+   Q[2:0]   +---------------------------------+
              |  logic   |<-----------+ quantizer: 3 StrongARM + SR,    |
              | DWA, seq |            | thresholds from an rppd ladder  |
              +----------+            +---------------------------------+
@@ -85,12 +85,12 @@ that made them, are in doc/notes/.
 
 | Block | File | Contents |
 |---|---|---|
-| first integrator | cir/int1.spice, cir/ota1.spice, layout/int1.tcl | two-stage Miller OTA with SC-CMFB, 3 Cu of 1.5 pF (two 0.75 pF units each) and Ci1 of 4.5 pF (six units) per side, bootstrapped input switches, DAC gating, reset; drawn in Magic and simulated extracted |
+| first integrator | cir/int1.spice, cir/ota1.spice, layout/int1.tcl | two-stage Miller OTA whose first stage is chopper stabilised (CHOP retimed to the fall of PH2 inside int1), SC-CMFB, 3 Cu of 1.5 pF (two 0.75 pF units each) and Ci1 of 4.5 pF (six units) per side, bootstrapped input switches, DAC gating, reset; drawn in Magic and simulated extracted |
 | second integrator | cir/int2.spice, cir/ota2.spice | the same OTA topology at a quarter of the current, C2s = C2i = 0.5 pF |
-| quantizer | cir/quantizer.spice | summing caps, three StrongARM latches with SR latches, rppd threshold ladder opened in power-down |
+| quantizer | cir/quantizer.spice | summing caps for a1 = 1.1 and a2 = 0.6 with a fill cap, three StrongARM latches with SR latches, rppd threshold ladder opened in power-down |
 | bias | cir/bias.spice | constant-gm core with rppd, start-up, PD gating, VCMI, core-current probe |
 | phases | cir/phases.spice | PD-gated phase buffers, logic clock and comparator strobe |
-| logic | rtl/darvox_logic.sv | DWA pointer and SEL, wake-up sequencer, DOUT register |
+| logic | rtl/darvox_logic.sv | DWA pointer and SEL, chopper toggle, wake-up sequencer, DOUT register |
 | logic supply | cir/logic_supply.spice | PD-controlled header and clamp for the logic's supply VDDL, and the logic's reset stretched past PD |
 | top | cir/darvox.spice | the blocks, the wire estimates and one logic instance on VDDL, whose two views the decks choose: XSPICE gates (cir/logic_gates_view.spice with cir/darvox_logic_gates.spice, generated from the RTL by tcl/logic_gates.tcl with Yosys) or the routed standard cells (cir/logic_cells_view.spice with cir/darvox_logic_cells.spice, written from the flow by tcl/logic_cells.tcl) |
 | loop model | model/darvox_model.sv, bench/model.tcl, tcl/blocks.tcl | the loop's equations in real numbers around the logic itself, built with Verilator, with the parameters of block runs at the bench's corner (doc/notes/loop-model.md) |

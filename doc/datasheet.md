@@ -8,12 +8,12 @@ The macro delivers a 2-bit code a clock, which a decimator on the accelerator si
 powers down completely between listening windows and wakes up within 5 us.
 
 ```
- INP/INN --+---------------------------------------------------+ 0.25 pF (u)
+ INP/INN --+---------------------------------------------------+ 0.252 pF (u)
            |  3 x Cu (sample in PH1, DAC in PH2)                |
-           +--> int1 (OTA1, Ci1, SC-CMFB) -- x1 --+--> int2 -- x2 + 0.425 pF (x1), 0.2 pF (x2)
-                  ^                               +--------------+
-                  | SEL[2:0]                                     v
-             +----+-----+   Q[2:0]   +---------------------------------+
+           +--> int1 (chopped OTA1, Ci1, SC-CMFB) -- x1 --+--> int2 -- x2 + 0.277 pF (x1), 0.151 pF (x2)
+                  ^ ^                                     +------------+ 0.201 pF fill
+                  | | SEL[2:0], CHOP                                   v
+             +----+-+---+   Q[2:0]   +---------------------------------+
              |  logic   |<-----------+ quantizer: 3 StrongARM + SR,    |
              | DWA, seq |            | thresholds from an rppd ladder  |
              +----------+            +---------------------------------+
@@ -21,9 +21,10 @@ powers down completely between listening windows and wakes up within 5 us.
 ```
 
 The loop has two delaying integrators (k1 = k2 = 1) and a passive summing node with the weights
-a1 = 1.7 on x1 and a2 = 0.8 on x2, so the noise transfer function is
-(1 - z^-1)^2 / (1 - 0.3 z^-1 + 0.1 z^-2) and the signal transfer function is 1. The DAC levels
-are -1, -1/3, +1/3 and +1 of full scale.
+a1 = 1.1 on x1 and a2 = 0.6 on x2, so the noise transfer function is
+(1 - z^-1)^2 / (1 - 0.9 z^-1 + 0.5 z^-2), with an out-of-band gain of 1.67, and the signal
+transfer function is 1. The DAC levels are -1, -1/3, +1/3 and +1 of full scale. The first
+integrator's OTA is chopper stabilised at fs/2, so its flicker noise and offset leave the band.
 
 ## Pins
 
@@ -58,6 +59,9 @@ T = 162.76 ns (6.144 MHz). The phases come from the accelerator's clock generato
 
 A phase and its early copy rise together. The comparators strobe on the buffered fall of PH1E
 inside the macro, so PH1 and PH2 must never overlap, and the edges must be clean at the pins.
+The logic flips the chopper state CHOP on every rising CLK edge, and the first integrator takes
+it over at the fall of PH2, so OTA1 changes state in the gap between PH2 and PH1 while its
+virtual ground is settled.
 
 ## Modes
 
