@@ -112,3 +112,15 @@ the model run 260 s and the pd run, with the logic as standard cells, 421 s. The
 macro's configuration add up to 14,004 s under eight runs at a time, which puts a 2-core
 machine at about two hours, CI's limit; the CPU time is lower than that sum, since every run
 shared the cores, but it was not measured apart.
+
+## With the chopped OTA1
+
+The chopper adds 8 switches, 4 drive devices and the 16 devices of the retiming flip-flop to the
+drawn int1. A loop run at slow and 0 FS (`signoff sim signoff/darvox.toml loop --corner slow --at
+dc_fs=0`, extracted int1, on a machine shared with a sign-off run) took 805 s of user CPU with the
+block runs of the model comparison, and a schematic loop run at tt and +0.5 FS took 545 s without
+them. The row stays on the pending list.
+
+The whole of CI on a clean clone of commit b9165b8 (`HOME=$(mktemp -d) bash .ci/run`, 8 cores)
+took 2,755 s, against 3,128 s for the CI run of the landing before the chopper; the aim is 30 minutes, so CI is
+still 16 minutes over it.

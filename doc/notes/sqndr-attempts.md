@@ -58,9 +58,10 @@ then reads, in band and differential:
 | total | 8.4e-11 (-93.3 dBFS) |
 
 The weights moved to a1 = 1.1, a2 = 0.6 (amplitude-sweep.md, weights-ideal.md), where the slow
-model without noise reads about 96 dB. The model bench takes the worst of five seeded draws of
-the comparator offsets at their budget, each with its own DAC unit draw, and reads SQNDR_FIGURE
-at -2 dBFS at slow (model, sign-off run of SIGNOFF_COMMIT), so the row is met with
-MARGIN_FIGURE of margin. The thermal noise of OTA1 stays 23% over its budget line, which costs
-about 0.3 dB. The frozen chopper of the planted fault chop_frozen read 86.3 dB in a hand run of
-the model.
+model without noise reads 97.3 dB (sqnr_noiseless of the sign-off run below). The model bench
+takes the worst of five seeded draws of the comparator offsets at their budget, each with its
+own DAC unit draw, and reads 90.2 dB (draws 90.85, 90.93, 90.71, 90.92 and 90.21 dB) at -2 dBFS
+at slow (model, CI sign-off run on a clean clone of commit b9165b8), so the row is met with 2.2
+dB of margin. THD reads -103.2 dBc. The stretch row (91 dB) is still missed by 0.8 dB. The
+thermal noise of OTA1 stays 23% over its budget line, which costs about 0.3 dB. The frozen
+chopper of the planted fault chop_frozen read 86.3 dB in a hand run of the model.
