@@ -99,10 +99,20 @@ proc chart::tick_label {value} {
 }
 
 # MODEL SPECTRUM AT -2 DBFS, SLOW
-# From the codes that the model bench leaves at slow. Each pixel column shows the largest bin.
+# From the codes of the worst comparator draw that the model bench of make sweep leaves at slow.
+# Each pixel column shows the largest bin.
 proc spectrum_plot {root images} {
-    set run [file join $root build signoff darvox.sim.model spec model slow]
-    set samples [spectrum::read_codes [file join $run sqndr_codes.txt]]
+    set run [glob -nocomplain -type d [file join $root build sweep signoff spec model slow*]]
+    if {[llength $run] != 1} { error "no single model run of make sweep in build/sweep" }
+    set worst ""
+    foreach {line name value} [regexp -all -inline -line {^(draw\d+)_sqndr_db = (\S+)$} [read_text [file join $run command.log]]] {
+        if {$worst eq "" || $value < $lowest} {
+            set worst $name
+            set lowest $value
+        }
+    }
+    if {$worst eq ""} { error "the model run of make sweep printed no draw" }
+    set samples [spectrum::read_codes [file join $run ${worst}_sqndr.txt]]
     set powers [spectrum::power_bins $samples]
     set step [expr {6.144e6 / $spectrum::points}]
     set points {}

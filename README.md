@@ -25,61 +25,72 @@ block.
 
 ## Results
 
-Figures of the last sign-off run: `bash .ci/run` on a clean clone of commit ff547dd with an
-empty HOME, which passed in 2,308 s on 8 cores. The commits after it change documents,
-comments and one make dependency; a fix tried for design review case D9 is out again (see the
-review). int1 is simulated as its extracted layout
-(Magic, capacitance only) in every bench of both configurations; every other block is its
-schematic with estimated wire loads. The whole-macro loop and wake-up decks run the logic as
-ngspice gates generated from the RTL, and the power-down deck runs the routed logic as the
-kit's standard cells. signoff's table reads "met on the schematic" for these rows; int1 in them
-is its extraction, as the layout key in signoff/darvox.toml sets. The sqndr and thd rows come
-from the loop model, whose parameters the model bench takes from block runs at the slow corner.
+Figures of the last sign-off run: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
+b9165b8, which passed in 2,755 s on 8 cores. The commits after it change documents only.
+int1 is simulated as its extracted layout (Magic, capacitance only) in every bench of both
+configurations; every other block is its schematic with estimated wire loads. The whole-macro
+loop and wake-up decks run the logic as ngspice gates generated from the RTL, and the
+power-down deck runs the routed logic as the kit's standard cells. signoff's table reads "met
+on the schematic" for these rows; int1 in them is its extraction, as the layout key in
+signoff/darvox.toml sets. The sqndr and thd rows come from the loop model, whose parameters the
+model bench takes from block runs at the slow corner, with the noise bench's chopped figures.
 
-`signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 125,185,
-int1.wiring_fF 3,837, the planted layout fault (one Cu unit on the other side's nets) caught by
-LVS.
+`signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 78,904
+(125,185 in the first drawing, without the chopper), int1.wiring_fF 3,111 (3,837 before), the
+planted layout fault (one Cu unit on the other side's nets) caught by LVS.
 
-`signoff run signoff/darvox.toml`: SIGNOFF OPEN, 23 of 27 rows met; the four others are on the
-pending list. All three planted faults of the configuration were caught. Only a last line of
-`SIGNOFF PASS` is signed off.
+![int1 as drawn: Cu and Ci1 arrays with the transistor rows beside them](doc/img/int1_layout.png)
+
+`signoff run signoff/darvox.toml`: SIGNOFF OPEN, 26 of 29 spec items met; the three comparator
+offset rows are on the pending list. All five planted faults of the configuration were caught.
+Only a last line of `SIGNOFF PASS` is signed off.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
-| settling_extracted (int1.toml) | at most 70 ns | 65.5 ns | slow | extracted int1 | met |
+| settling_extracted (int1.toml) | at most 70 ns | 59.7 ns | slow | extracted int1 | met |
 | function_tt | at most 0.02 FS | 0.0019 FS | tt, -0.5 FS | transistors, extracted int1 | met |
-| function | at most 0.02 FS | 0.0020 FS | fast, -0.5 FS | transistors, extracted int1 | met |
-| agreement | at most 0.02 FS | 0.0020 FS | fast, -0.5 FS | model against transistors | met |
-| power | at most 1.6 mW | 1.056 mW | tt (fast 1.73 mW, slow 0.63 mW, no row) | transistors, extracted int1 | met |
-| pd_current | at most 1 uA | 0.478 uA | fast | transistors, extracted int1, logic as standard cells | met |
-| wakeup | at most 5 us | 4.46 us | all three corners | transistors, extracted int1 | met |
-| settling | at most 70 ns | 65.5 ns | slow | extracted int1 | met |
-| offset | within +-6 mV, 3 sigma | -4.38 mV | slow, 30 samples | extracted int1 | met |
-| sqndr | at least 88 dB | 85.1 dB | slow, -2 dBFS | model | missed, pending (out of reach, doc/notes/sqndr-attempts.md) |
-| thd | at most -90 dBc | -97.2 dBc | slow, -3 dBFS | model | met |
-| thd_stretch | at most -95 dBc | -97.2 dBc | slow | model | met (stretch) |
-| sqndr_stretch | at least 91 dB | 85.1 dB | slow | model | missed (stretch) |
-| ota1_stability | at least 60 deg | 66.4 deg | fast | OTA1 schematic | met |
-| ota1_cm_stability | at least 45 deg | 90.3 deg | slow | OTA1 schematic | met |
+| function | at most 0.02 FS | 0.0019 FS | fast, -0.5 FS | transistors, extracted int1 | met |
+| agreement | at most 0.02 FS | 0.0019 FS | fast, -0.5 FS | model against transistors | met |
+| power | at most 1.6 mW | 1.067 mW | tt (no row at slow or fast) | transistors, extracted int1 | met |
+| pd_current | at most 1 uA | 0.569 uA | fast | transistors, extracted int1, logic as standard cells | met |
+| wakeup | at most 5 us | 4.62 us | slow (4.46 us at the least) | transistors, extracted int1 | met |
+| settling | at most 70 ns | 59.7 ns | slow | extracted int1 | met |
+| offset | within +-6 mV, 3 sigma | -0.46 mV | fast, 30 samples, chopper running | extracted int1 | met |
+| offset_chopped (project row) | within +-1.5 mV, 3 sigma | -0.46 mV | fast, 30 samples | extracted int1 | met |
+| chop_edges (project row) | 1 edge a clock | 1 | 0 and +-0.5 FS, 128 clocks after READY | transistors, extracted int1 | met |
+| sqndr | at least 88 dB | 90.2 dB | slow, -2 dBFS, worst of 5 comparator offset draws | model | met |
+| thd | at most -90 dBc | -103.2 dBc | slow, -3 dBFS | model | met |
+| thd_stretch | at most -95 dBc | -103.2 dBc | slow | model | met (stretch) |
+| sqndr_stretch | at least 91 dB | 90.2 dB | slow | model | missed (stretch) |
+| ota1_stability | at least 60 deg | 63.7 deg | fast, worst chopper state | OTA1 schematic | met |
+| ota1_cm_stability | at least 45 deg | 83.8 deg | slow | OTA1 schematic | met |
 | ota2_stability | at least 60 deg | 80.5 deg | fast | schematic | met |
 | ota2_cm_stability | at least 45 deg | 98.9 deg | fast | schematic | met |
 | startup | at most 1% | 0% | every corner | schematic | met |
 | dwa_bench, dwa_reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL | met |
-| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.203 ns, 0.021 ns | flow | routed logic | met |
+| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.179 ns, 0.036 ns | flow | routed logic | met |
 | dwa_route | 0 violations | 0 | flow | routed logic | met |
 | quantizer_static | 0 wrong codes | 0 | every corner | schematic | met |
-| sampler_tracking | at most 200 ohm | 153.8 ohm | slow, both inputs | extracted int1 | met |
+| sampler_tracking | at most 200 ohm | 67.8 ohm | slow, both inputs | extracted int1 | met |
 | strobe_order, phase_overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, tt | schematic | met |
-| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 20.9, -39.3, -26.5 mV | tt, 30 samples | schematic | missed, pending (out of reach) |
+| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 30.3, 37.1, -27.2 mV | tt, 30 samples | schematic | missed, pending (out of reach so far) |
 
-The planted faults pointer_no_wrap (logic), summing_plates_held (quantiser) and
-boot_cap_unmatched (the INP boot capacitor at 0.25 pF, which the thd row must catch) were
-caught. The amplitude sweep of the model (doc/notes/amplitude-sweep.md, `make sweep`) shows
-the loop stable to 0.91 FS at slow. The crossings of the ranges (doc/notes/crossings.md) and the
-loop at +-0.79 FS with the overload recovery (doc/notes/loop-input-range.md) are recorded runs
-outside CI. A loop run takes about 11 minutes of one core in CI (doc/notes/loop-cpu-time.md),
-against a budget of 5. doc/datasheet.md is the macro's datasheet; block figures, with the runs
-that made them, are in doc/notes/.
+The model's draws of the comparator offsets assume the 10 mV budget that the comparator rows
+hold the circuit to; today's comparators miss it, so the sqndr and thd figures hold for a
+quantiser that meets its rows, not for the one drawn here (doc/notes/quantizer-comparator-offset.md).
+The noise bench at slow and 85 C estimates OTA1's thermal noise with its PH2 switches and CH1
+at 4.90e-11 V^2 in band against a budget line of 4.0e-11, and the flicker noise left by the
+chopper at 2.2e-13 V^2 (doc/notes/noise-estimate.md).
+
+The planted faults pointer_no_wrap and chop_frozen (logic), summing_plates_held (quantiser),
+boot_cap_unmatched (the INP boot capacitor at 0.25 pF, caught by sampler_tracking) and
+x2_cap_as_x1 (the x2 summing capacitor copied from x1, caught by sqndr) were caught. The
+amplitude sweep of the model (doc/notes/amplitude-sweep.md, `make sweep`) and the crossings of
+the ranges (doc/notes/crossings.md) and the loop at +-0.79 FS with the overload recovery
+(doc/notes/loop-input-range.md) are recorded runs outside CI; each note names the commit and
+views it ran on. A loop run takes about 13 minutes of one core in CI (doc/notes/loop-cpu-time.md),
+against a budget of 5, which stays on the pending list. doc/datasheet.md is the macro's
+datasheet; block figures, with the runs that made them, are in doc/notes/.
 
 ## Blocks
 

@@ -92,103 +92,124 @@ holds it in reset and keeps its supply off.
   switched supply is back.
 - Hold PD high while VDD ramps. After PD falls, wait for READY before using DOUT; the first code
   counted in the benches is the one registered a clock after READY rises.
-- The input is stable to 0.91 FS with slow-corner parameters in the model (the specification
-  asks for 0.79 FS, the architecture for 0.85 FS). Above that the second integrator leaves its
-  range. In the transistor runs of the note "Loop over its input range" the loop recovered
-  at once from an input of +1.0 FS.
+- The input is stable to 0.87 FS (-1.2 dBFS) with slow-corner parameters in the model (the
+  specification asks for 0.79 FS, the architecture for 0.85 FS). Above that the second
+  integrator leaves its range. In the transistor runs of the note "Loop over its input range"
+  the loop recovered at once from an input of +1.0 FS.
 
 ## Electrical characteristics
 
 Every row of the specification, from the sign-off run (`bash .ci/run` on a clean clone of commit
-ff547dd). "Transistors" are the schematic
-blocks with junction areas and estimated wire loads around the extracted first integrator;
-"extracted" is the first integrator's drawn layout with its extracted capacitance; "model" is
-the loop model with parameters from block runs at the slow corner. The corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
-passives).
+b9165b8). "Transistors" are the schematic blocks with junction areas and estimated wire loads
+around the extracted first integrator; "extracted" is the first integrator's drawn layout with
+its extracted capacitance; "model" is the loop model with parameters from block runs at the
+slow corner and the noise bench's figures at 85 C. The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
 
 | Parameter | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| SQNDR at -2 dBFS, 24 kHz, DAC unit sigma 0.5%, DWA, noise at 85 C | at least 88 dB | 85.1 dB, not met | slow | model |
-| THD at -3 dBFS | at most -90 dBc | -97.2 dBc | slow | model |
-| SQNDR, stretch | at least 91 dB | 85.1 dB, not met | slow | model |
-| THD, stretch | at most -95 dBc | -97.2 dBc | slow | model |
-| Supply power | at most 1.6 mW | 1.056 mW | tt | transistors |
-| Power-down current | at most 1 uA | 0.478 uA | fast | transistors, extracted int1, logic as standard cells |
-| Wake-up, PD release to READY with bias and common modes settled | at most 5 us | 4.46 us | every corner | transistors |
-| First integrator settling to 0.1% of a full DAC step | at most 70 ns | 65.5 ns | slow | extracted |
-| First integrator input-referred offset, 3 sigma, untrimmed | within +-6 mV | -4.38 mV | slow (tt -4.14, fast -4.11 mV) | extracted, 30 samples |
+| SQNDR at -2 dBFS, 24 kHz, DAC unit sigma 0.5%, DWA, noise at 85 C, worst of 5 comparator offset draws | at least 88 dB | 90.2 dB | slow | model |
+| THD at -3 dBFS | at most -90 dBc | -103.2 dBc | slow | model |
+| SQNDR, stretch | at least 91 dB | 90.2 dB, not met | slow | model |
+| THD, stretch | at most -95 dBc | -103.2 dBc | slow | model |
+| Supply power | at most 1.6 mW | 1.067 mW | tt | transistors |
+| Power-down current | at most 1 uA | 0.569 uA | fast | transistors, extracted int1, logic as standard cells |
+| Wake-up, PD release to READY with bias and common modes settled | at most 5 us | 4.62 us | slow (4.46 us at the least) | transistors |
+| First integrator settling to 0.1% of a full DAC step | at most 70 ns | 59.7 ns | slow | extracted |
+| First integrator input-referred offset, 3 sigma, untrimmed, chopper running | within +-6 mV | -0.46 mV | fast (worst of three corners) | extracted, 30 samples |
+| The same, project row on the chopper | within +-1.5 mV | -0.46 mV | fast | extracted, 30 samples |
 | Mean output code against DC input of 0, +-0.5 FS, typical | within 0.02 FS | 0.0019 FS | tt, -0.5 FS | transistors |
-| Mean output code against DC input of 0, +-0.5 FS | within 0.02 FS | 0.0020 FS | fast, -0.5 FS | transistors |
-| Model against transistors on the mean output code | within 0.02 FS | 0.0020 FS | fast, -0.5 FS | model and transistors |
-| Comparator offset at the summing node, 3 sigma | within 10 mV | 20.9, -39.3, -26.5 mV, not met | tt | transistors, 30 samples |
-| Input switch resistance spread over +-0.85 FS | at most 200 ohm | 153.8 ohm | slow | extracted |
-| OTA1 phase margin, differential and common mode | at least 60, 45 deg | 66.4, 90.3 deg | fast, slow | transistors |
+| Mean output code against DC input of 0, +-0.5 FS | within 0.02 FS | 0.0019 FS | fast, -0.5 FS | transistors |
+| Model against transistors on the mean output code | within 0.02 FS | 0.0019 FS | fast, -0.5 FS | model and transistors |
+| Comparator offset at the summing node, 3 sigma | within 10 mV | 30.3, 37.1, -27.2 mV, not met | tt | transistors, 30 samples |
+| Input switch resistance spread over +-0.85 FS | at most 200 ohm | 67.8 ohm | slow | extracted |
+| OTA1 phase margin, differential (both chopper states) and common mode | at least 60, 45 deg | 63.7, 83.8 deg | fast, slow | transistors |
 | OTA2 phase margin, differential and common mode | at least 60, 45 deg | 80.5, 98.9 deg | fast | transistors |
 | Bias error 5 us after a 1 or 100 us supply ramp | at most 1% | 0% | every corner | transistors |
 | Static quantiser code for fixed u, x1 and x2 | 0 wrong codes | 0 | every corner | transistors |
 | Strobe after the top-plate phase, phase overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, every corner | transistors |
 | Logic testbench failures and unknown outputs after reset | 0, 0 | 0, 0 | | RTL in Icarus |
-| Logic slack at the slow and fast library corners, 5% derate | at least 0 ns | 0.203, 0.021 ns | flow | routed logic |
+| Logic slack at the slow and fast library corners, 5% derate | at least 0 ns | 0.179, 0.036 ns | flow | routed logic |
 | Logic routing and DRC violations | 0 | 0 | flow | routed logic |
 
-The SQNDR row, its stretch row and the three comparator offset rows are not met. The SQNDR is
-short because OTA1's flicker noise is in band. The noise bench at 85 C puts the in-band input
-noise at -87.8 dBFS, an estimate from .noise and kT/C, and the model reads -87.9 dBFS for the
-same noise (engineering note "SQNDR below 88 dB"). The comparator offsets are more than twice
-their budget. A part at the 3 sigma offsets loses about 5 dB of SQNDR and reads -83.5 dBc of THD
-at -3 dBFS in the model (note "Quantizer comparator offset over budget"), while the SQNDR and
-THD rows above take the offsets of nominal devices.
+The SQNDR stretch row and the three comparator offset rows are not met. The comparator offsets
+are about three times their budget. The model's SQNDR and THD rows take five seeded draws of
+the comparator offsets at their 10 mV budget around the nominal offsets of the quantiser's
+offset bench, so they hold for comparators that meet their rows, not for the ones drawn
+today; a part at today's 3 sigma offsets read -83.5 dBc of THD at -3 dBFS in the model before
+the chopper (note "Quantizer comparator offset over budget").
+
+### Noise
+
+OTA1 is chopped at fs/2, so ngspice's .noise, which cannot chop, gives its figures as
+estimates. The noise bench at slow and 85 C (schematic) takes the thermal noise from its AC run
+and the chopped flicker noise as the flicker density near fs/2 times the band, both referred to
+the input in the 24 kHz band, differential:
+
+| Contributor | In band (V^2) | Budget (V^2) |
+|---|---|---|
+| OTA1 with its PH2 switches and CH1, thermal | 4.90e-11 | 4.0e-11 |
+| OTA1 flicker noise left by the chopper | 2.2e-13 | |
+| OTA1 flicker noise unchopped, for comparison (K of the model) | 2.8e-11 | |
+| all white noise with kT/C (the model's white source) | 8.4e-11 | 8.0e-11 |
+
+The model adds a white source of 8.41e-11 V^2 and a seeded 1/f source sized by K, which it
+multiplies by the logic's CHOP, and reads -93.2 dBFS of in-band noise against its noiseless run.
+OTA1's thermal noise is 23% over its budget line, which costs about 0.3 dB of SQNDR.
 
 ### Power at each corner
 
 | Corner | Supply power | From |
 |---|---|---|
-| tt | 1.056 mW | transistors |
-| slow | 0.63 mW | transistors |
-| fast | 1.73 mW | transistors |
+| tt | 1.067 mW | transistors, sign-off run of b9165b8 (power row) |
+| slow | 0.638 mW | transistors, the same run's loop runs at slow |
+| fast | 1.748 mW | transistors, the same run's loop runs at fast |
 
 Typical power is the bound of the specification. The constant-gm bias raises every current by
 about half at the fast corner, which is why that corner reads 1.7 mW.
 
 ### Signal range
 
-The loop model with slow-corner parameters stays stable to -0.8 dBFS (0.91 FS), and its SQNDR
-peaks at -2 to -1.8 dBFS. At -2 dBFS the sampled x1, x2 and y reach 0.66, 0.75 and 1.59 FS.
+The loop model with slow-corner parameters stays stable to -1.2 dBFS (0.87 FS) over five
+comparator offset draws at their budget, and its SQNDR peaks at -2 dBFS. At -2 dBFS the sampled
+x1, x2 and y reach 0.71, 0.85 and 1.37 FS.
 
 ![SQNDR and THD against input amplitude](img/sqndr_amplitude.png)
 
 ![Model spectrum at -2 dBFS](img/model_spectrum.png)
 
 The spectrum is the model's record of 65536 codes at -2 dBFS at the slow corner with a Hann
-window, and each pixel column shows the largest bin that falls in it. The shaped quantisation
-noise rises at 40 dB a decade above the band. Both plots come from `make sweep` on commit 64dc7db (the model bench at slow and the sweep
-that follows it) and `make plots`.
+window, from the comparator draw with the lowest SQNDR, and each pixel column shows the largest
+bin that falls in it. The shaped quantisation noise rises at 40 dB a decade above the band. Both
+plots come from `make sweep` on commit 91e6b13 (the model bench at slow with the noise budget,
+extracted int1, and the sweep that follows it; doc/notes/amplitude-sweep.md) and `make plots`.
+That model bench read 90.8 dB at -2 dBFS with the noise budget, where the sign-off run's model
+bench, with the noise bench's figures, read 90.2 dB.
 
 ### Settling
 
 ![Extracted first integrator settling at slow](img/int1_settling.png)
 
-The settle bench at slow (extracted int1), rerun by `make plots` on commit ff547dd: every DAC
+The settle bench at slow (extracted int1), rerun by `make plots` on commit 91e6b13: every DAC
 unit to one reference from a zero input, so x1 steps by 0.6 V differential. It stays within
-0.1% of the step from 65.5 ns after PH2 rises. At the end of a clocked PH2 (77.4 ns) 290 ppm of
+0.1% of the step from 59.7 ns after PH2 rises. At the end of a clocked PH2 (77.4 ns) 97 ppm of
 the step is left, which the model takes.
 
 ## Area
 
 | Block | Area (um^2) | Basis |
 |---|---|---|
-| first integrator | 125,185 | drawn (Magic) |
+| first integrator | 78,904 | drawn (Magic), with the chopper; 125,185 in the first drawing without it |
 | logic | 19,600 | routed die of the flow, 140 x 140 um |
-| second integrator | 29,028 | estimated |
-| quantiser | 24,448 | estimated |
-| bias | 20,132 | estimated |
-| phases | 825 | estimated |
-| logic supply | 10,763 | estimated |
-| total | 229,980 | drawn int1 plus estimates |
+| second integrator | 17,014 | estimated |
+| quantiser | 14,774 | estimated |
+| bias | 11,800 | estimated |
+| phases | 483 | estimated |
+| logic supply | 6,308 | estimated |
+| total | 148,883 | drawn int1 plus estimates |
 
-An estimate is a block's device area times 5.6, the ratio of the drawn first integrator to the
-device area of its own schematic. The figures are the model bench's at slow in the sign-off
-run.
+An estimate is a block's device area times the ratio of the drawn first integrator to the
+device area of its own schematic, now about 3.3 (5.6 for the first drawing, whose trunks ran
+left of the block). The figures are the model bench's at slow in the sign-off run of b9165b8.
 
 ![First integrator layout](img/int1_layout.png)
