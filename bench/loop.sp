@@ -7,7 +7,8 @@ Darvox whole macro, DC input, from power-down to 128 clocks after READY
 .param tstop={tpd + 158*period}
 
 .control
-save v(dcfs) v(dout0) v(dout1) v(ready) v(xdut.chop) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd) v(refp_src) v(refn_src) v(vcm_src)
+set num_threads=1
+save v(dcfs) v(dout0) v(dout1) v(ready) v(xdut.chop) v(xdut.xquant.sump) v(xdut.xquant.sumn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd) v(refp_src) v(refn_src) v(vcm_src)
 run
 let dc_fs = v(dcfs)[0]
 let tstop = time[length(time) - 1]
@@ -100,6 +101,42 @@ if samples ne 128
   quit 1
 end
 
+* STATE TRACE
+* One line a clock from the clock before the integrators' reset is released, for the loop bench's
+* comparison with the model: x1, x2 and DOUT where PH2E starts to fall, and the summing node
+* where PH1E starts to fall, just ahead of the strobe. Clock 0 is the first that integrates.
+* The release of RSTI at the start of its PH1 leaves a few mV on x1 and x2, so their values at
+* the end of that PH1 are the state that the model starts from.
+let ready_clock = floor((tready - 10e-9)/period)
+let sum_diff = v(xdut.xquant.sump) - v(xdut.xquant.sumn)
+let k = ready_clock - 1
+while k le ready_clock + 129
+  let strobe_time = 10e-9 + k*period + period/2 - 4e-9
+  let state_time = 10e-9 + k*period + period - 4e-9
+  let strobe_index = points - floor(mean(time ge strobe_time - 1e-12)*points + 0.5)
+  let state_index = points - floor(mean(time ge state_time - 1e-12)*points + 0.5)
+  if abs(time[strobe_index] - strobe_time) gt 1e-12
+    echo "loop: no solved point at the strobe sample at $&strobe_time s"
+    quit 1
+  end
+  if abs(time[state_index] - state_time) gt 1e-12
+    echo "loop: no solved point at the state sample at $&state_time s"
+    quit 1
+  end
+  let clock = k - ready_clock
+  let trace_code = code[state_index]
+  let trace_x1 = x1_diff[state_index]/0.6
+  let trace_x2 = x2_diff[state_index]/0.6
+  let trace_sum = sum_diff[strobe_index]
+  let trace_chop = chop_level[state_index]
+  echo "state $&clock $&trace_code $&trace_x1 $&trace_x2 $&trace_sum $&trace_chop"
+  if clock eq 0
+    let start_x1_fs = x1_diff[strobe_index]/0.6
+    let start_x2_fs = x2_diff[strobe_index]/0.6
+  end
+  let k = k + 1
+end
+
 * FIGURES
 let mean_fs = (2*mean_code - 3)/3
 let code_error_fs = abs(mean_fs - dc_fs)
@@ -122,5 +159,7 @@ echo "x2_headroom_v = $&x2_headroom"
 let chop_edges_per_clock = chop_edges/128
 echo "chop_edges = $&chop_edges"
 echo "chop_edges_per_clock = $&chop_edges_per_clock"
+echo "start_x1_fs = $&start_x1_fs"
+echo "start_x2_fs = $&start_x2_fs"
 .endc
 .end

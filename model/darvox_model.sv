@@ -60,6 +60,17 @@ module darvox_model #(
   longint     state_flicker;
   longint     state_units;
   longint     state_comparators;
+  real        dac_level = 1.0;   // reference span under the ladder's load over its unloaded span
+  real        x1_start = 0.0;    // states that the first clock after the reset integrates from
+  real        x2_start = 0.0;
+
+  // The model_record testbench has no ports for these, so they are read here as plusargs.
+  initial begin
+    real given;
+    if ($value$plusargs("dac_level=%f", given)) dac_level = given;
+    if ($value$plusargs("x1_start=%f", given)) x1_start = given;
+    if ($value$plusargs("x2_start=%f", given)) x2_start = given;
+  end
 
   // RANDOM NUMBERS
   // Each stream starts from its seed through one SplitMix64 step, because xorshift streams from
@@ -175,17 +186,32 @@ module darvox_model #(
 
   always @(posedge clk) begin
     v = 0.0;
-    for (int index = 0; index < 3; index++) v += (sel[index] ? unit[index] : -unit[index]) / 3.0;
+    for (int index = 0; index < 3; index++) v += (sel[index] ? unit[index] : -unit[index]) * dac_level / 3.0;
     flicker = flicker_step();
     ota1_error = chop_sign * (ota1_offset + flicker);
     if (rsti) begin
-      x1 = 0.0;
-      x2 = 0.0;
+      x1 = x1_start;
+      x2 = x2_start;
     end else begin
       x2_next = integrate(x2, x1, k2, gain2);
       x1_next = integrate(x1, u_sampled + noise_rms * gauss(state_noise) + ota1_error - v, k1, gain1);
       x1 = x1_next - settle1 * (x1_next - x1);
       x2 = x2_next;
+    end
+  end
+
+  // STATE TRACE
+  // With +trace, one line a clock from the first clock that integrates, in the loop bench's
+  // order: clock, code, x1 and x2 after the clock's DAC charge, and the y that chose the code.
+  bit trace = 1'b0;
+  int trace_clock = 0;
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge clk) begin
+    if (trace && !pd && ready) begin
+      #1;
+      $display("state %0d %0d %.6f %.6f %.6f %0d", trace_clock, dout, x1, x2, y, chop_sign > 0.0);
+      trace_clock++;
     end
   end
 

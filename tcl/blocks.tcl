@@ -229,11 +229,72 @@ proc blocks::loop_parameters {{sampler yes}} {
         }
     }
 
+    # DAC level under the ladder's load
+    # The settle bench's references carry no DC load, but in the macro the quantiser's ladder
+    # draws about 10 uA through both 50 ohm reference resistances, so the DAC span is about
+    # 1 mV short of the input's full scale while the input is not.
+    set work [file join [need_env SIGNOFF_DIR] reference]
+    file mkdir $work
+    write_text [file join $work deck.sp] [reference_deck]
+    set reference [simulate reference [file join $work deck.sp] {dac_level}]
+    dict set parameters dac_level [dict get $reference dac_level]
+
     set quantizer [simulate quant_offset bench/quant_offset.sp {trip0_fs trip1_fs trip2_fs}]
     foreach index {0 1 2} ideal {-0.666666667 0.0 0.666666667} {
         dict set parameters offset$index [expr {[dict get $quantizer trip${index}_fs] - $ideal}]
     }
     return $parameters
+}
+
+# The quantiser between the macro's references, each through 50 ohm as the macro stimulus
+# drives them, held in PH2 with x1 and x2 at VCM. Prints the reference span at the quantiser
+# over the sources' span.
+proc blocks::reference_deck {} {
+    return {Quantizer load on the references
+.include cir/quantizer.spice
+
+* SUPPLIES AND REFERENCES
+VDD VDD 0 {vdd}
+VREFPS REFPS 0 {vrefp}
+RREFP REFPS VREFP 50
+VREFNS REFNS 0 {vrefn}
+RREFN REFNS VREFN 50
+VCMS VCMS 0 {vcm}
+RVCM VCMS VCM 50
+VPD PD 0 0
+
+* PHASES HELD IN PH2
+VP1 P1 0 0
+VP1B P1B 0 {vdd}
+VP2 P2 0 {vdd}
+VP2B P2B 0 0
+VSTRB STRB 0 0
+
+* INPUTS AT VCM
+RINP VCMS INP 200
+RINN VCMS INN 200
+RX1P VCMS X1P 300
+RX1N VCMS X1N 300
+RX2P VCMS X2P 300
+RX2N VCMS X2N 300
+
+XQ VDD 0 PD VREFP VREFN VCM INP INN X1P X1N X2P X2N P1 P1B P2 P2B STRB Q0 Q1 Q2 quantizer
+
+.save v(VREFP) v(VREFN) v(REFPS) v(REFNS)
+
+.control
+set num_threads=1
+tran 10n 3u
+let span = v(VREFP)-v(VREFN)
+let source_span = v(REFPS)-v(REFNS)
+meas tran loaded avg span from=2u to=3u
+meas tran unloaded avg source_span from=2u to=3u
+let dac_level = loaded/unloaded
+echo "dac_level = $&dac_level"
+.endc
+
+.end
+}
 }
 
 # NOISE
@@ -302,10 +363,11 @@ proc blocks::plusargs {parameters} {
     return $arguments
 }
 
-proc blocks::run_model {parameters arguments} {
+proc blocks::run_model {parameters arguments {log_name ""}} {
     variable model_binary
     if {![file executable $model_binary]} { error "no model binary at $model_binary: run make model" }
     set log [exec $model_binary {*}[plusargs $parameters] {*}$arguments]
+    if {$log_name ne ""} { upvar 1 $log_name text; set text $log }
     set figures {}
     foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] {
         dict set figures $key $value
@@ -316,4 +378,22 @@ proc blocks::run_model {parameters arguments} {
         }
     }
     return $figures
+}
+
+# STATE TRACES
+# The lines "state CLOCK CODE X1 X2 Y CHOP" that the loop deck and the model print, as a dict by
+# clock of {code x1 x2 y chop}. Any other word on such a line fails.
+proc blocks::states_of {log origin} {
+    set states {}
+    foreach line [split $log \n] {
+        if {![string match "state *" $line]} continue
+        set fields [lrange [split [string trim $line]] 1 end]
+        if {[llength $fields] != 6} { error "$origin: state line '$line'" }
+        foreach field $fields {
+            if {![is_number $field]} { error "$origin: state line '$line'" }
+        }
+        lassign $fields clock code x1 x2 y chop
+        dict set states [expr {int($clock)}] [dict create code [expr {round($code)}] x1 $x1 x2 $x2 y $y chop [expr {round($chop)}]]
+    }
+    return $states
 }
