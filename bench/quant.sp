@@ -75,9 +75,13 @@ XWQ0 Q0 0 cparasitic c=10f
 XWQ1 Q1 0 cparasitic c=10f
 XWQ2 Q2 0 cparasitic c=10f
 
-.save v(Q0) v(Q1) v(Q2) v(STRB) v(VDD) i(VREFPS)
+.save v(Q0) v(Q1) v(Q2) v(STRB) v(VDD) i(VREFPS) i(VDD)
 .save v(INPS) v(INNS) v(X1PS) v(X1NS) v(X2PS) v(X2NS)
 
+
+* The plates behind the preamplifiers float until the first PH2, so a 1 Tohm shunt on every
+* node gives the operating point its DC path.
+.option rshunt=1e12
 .control
 set num_threads=1
 tran 0.05n 7.85u 0 0.5n
@@ -127,15 +131,21 @@ end
 
 meas tran ladder avg i(VREFPS) from=300n to=6300n
 meas tran pdladder avg i(VREFPS) from=7.35u to=7.85u
+meas tran supply avg i(VDD) from=300n to=6300n
+meas tran pdsupply avg i(VDD) from=7.35u to=7.85u
 
 * FIGURES
 * Wrong codes are counted even when the outputs hardly move, because a stuck quantizer must
 * print its errors. The delay needs enough edges to mean anything.
 let ladderua = -ladder*1e6
 let pdladderna = -pdladder*1e9
+let supplyua = -supply*1e6
+let pdsupplyna = -pdsupply*1e9
 echo "errors = $&errors"
 echo "ladder_ua = $&ladderua"
 echo "pd_ladder_na = $&pdladderna"
+echo "supply_ua = $&supplyua"
+echo "pd_supply_na = $&pdsupplyna"
 if edges gt 10
   let delayns = worst*1e9
   echo "delay_ns = $&delayns"

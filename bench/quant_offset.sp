@@ -56,6 +56,10 @@ XWQ2 Q2 0 cparasitic c=10f
 
 .save v(Q0) v(Q1) v(Q2) v(XQ.SUMP) v(XQ.SUMN) v(VDD)
 
+
+* The plates behind the preamplifiers float until the first PH2, so a 1 Tohm shunt on every
+* node gives the operating point its DC path.
+.option rshunt=1e12
 .control
 set num_threads=1
 

@@ -3,13 +3,11 @@ XMN A G B VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mi
 XMP A GB B VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; carries most of the current at 0.6 V in the cold
 .ends quantizer_tgate
 
-* StrongARM with a second input pair, so it trips at INP - INN = REFP - REFN
-.subckt quantizer_comparator VDD VSS STRB INP INN REFP REFN OUTL OUTR
-XMT TAIL STRB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u ; carries four input devices
-XM1 LEFT INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; 8 um2 for offset, four devices add
-XM2 RIGHT INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM1
-XM3 LEFT REFN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; reference pair, same gm as XM1
-XM4 RIGHT REFP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM3
+* StrongARM latch behind the preamplifier
+.subckt quantizer_comparator VDD VSS STRB INP INN OUTL OUTR
+XMT TAIL STRB VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; carries two input devices
+XM1 LEFT INP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.82p as=1.82p pd=11.4u ps=11.4u ; offset divided by the preamplifier gain
+XM2 RIGHT INN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.82p as=1.82p pd=11.4u ps=11.4u ; matches XM1
 XM5 OUTL OUTR LEFT VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short latch for regeneration speed
 XM6 OUTR OUTL RIGHT VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches XM5
 XM7 OUTL OUTR VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short latch for regeneration speed
@@ -21,6 +19,20 @@ XM10 OUTR STRB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2
 XM11 LEFT STRB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clears the previous decision from LEFT
 XM12 RIGHT STRB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XM11
 .ends quantizer_comparator
+
+* Preamplifier with a second input pair on the same tail, so OUTP - OUTN follows
+* (INP - INN) - (REFP - REFN)
+.subckt quantizer_preamp VDD VSS BIAS INP INN REFP REFN OUTP OUTN
+XMT TAIL BIAS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice the bias diode, 20 uA
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; 8 um2, offset left after storage is the residue off balance
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM1
+XM3 OUTP REFP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; reference pair, same gm as XM1
+XM4 OUTN REFN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM3
+XRP VDD OUTP VSS rppd w=0.5u l={rload} ; about 35 kohm, 0.35 V drop at balance
+XRN VDD OUTN VSS rppd w=0.5u l={rload} ; matches XRP
+XWP OUTP VSS cparasitic c=5f
+XWN OUTN VSS cparasitic c=5f
+.ends quantizer_preamp
 
 * NOR SR latch behind inverters, Q high after OUTL falls
 * The inverters give both StrongARM outputs the same load whatever the latch holds. PD is a third
@@ -42,6 +54,7 @@ XMB3 QB SET VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 XMB4 QB Q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirrors XMA4
 .ends quantizer_latch
 
+.param rload=67u rbias=144u ; preamplifier load and bias resistor lengths
 .subckt quantizer VDD VSS PD VREFP VREFN VCM INP INN X1P X1N X2P X2N P1 P1B P2 P2B STRB Q0 Q1 Q2
 
 * SUMMING CAPACITORS
@@ -101,10 +114,10 @@ XWDN FILLN VSS cparasitic c=10f
 * TAPH - TAPL is 0.4 V times 0.25 pF / 0.875 pF. The threshold caps below scale it by the same
 * parasitic ratio as the summing node.
 XMLP VREFP PD LADDERTOP VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 100 ohm against 24k, opens the ladder in PD
-XRT LADDERTOP TAPH VSS rppd w=1u l=93.4u ; 24.3k, 10 uA through the ladder
-XRM1 TAPH TAPM VSS rppd w=1u l=21.98u ; 5.72k, half the 0.114 V threshold span
-XRM2 TAPM TAPL VSS rppd w=1u l=21.98u ; matches XRM1
-XRB TAPL LADDERBOTTOM VSS rppd w=1u l=93.4u ; matches XRT
+XRT LADDERTOP TAPH VSS rppd w=1u l=95.33u ; about 24.8k, 10 uA through the ladder
+XRM1 TAPH TAPM VSS rppd w=1u l=20.05u ; about 5.2k, outer trip points back in place with the preamplifiers
+XRM2 TAPM TAPL VSS rppd w=1u l=20.05u ; matches XRM1
+XRB TAPL LADDERBOTTOM VSS rppd w=1u l=95.33u ; matches XRT
 XMLN LADDERBOTTOM PDB VREFN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 100 ohm at 0.3 V, mirrors XMLP
 XCTH TAPH VSS cap_cmim w=11.55u l=11.55u ; 0.2 pF holds the tap while the threshold caps share charge
 XCTM TAPM VSS cap_cmim w=11.55u l=11.55u ; 0.2 pF, as XCTH
@@ -147,11 +160,42 @@ XWTN1 THN1 VSS cparasitic c=8f
 XWTP2 THP2 VSS cparasitic c=8f
 XWTN2 THN2 VSS cparasitic c=8f
 
+* PREAMPLIFIER BIAS
+XMBS BIASTOP PD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; opens the bias branch in PD
+XRBIAS BIASTOP BIAS VSS rppd w=0.5u l={rbias} ; about 75 kohm, 10 uA
+XMBD BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long for mirror accuracy
+XMBO BIAS PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the tails off in PD
+
+* PREAMPLIFIERS
+XA0 VDD VSS BIAS SUMP SUMN THP0 THN0 AOP0 AON0 quantizer_preamp
+XA1 VDD VSS BIAS SUMP SUMN THP1 THN1 AOP1 AON1 quantizer_preamp
+XA2 VDD VSS BIAS SUMP SUMN THP2 THN2 AOP2 AON2 quantizer_preamp
+
+* OUTPUT OFFSET STORAGE
+XCCP0 LP0 AOP0 cap_cmim w=10u l=10u ; 0.15 pF, ten times the latch input
+XCCN0 LN0 AON0 cap_cmim w=10u l=10u
+XCCP1 LP1 AOP1 cap_cmim w=10u l=10u
+XCCN1 LN1 AON1 cap_cmim w=10u l=10u
+XCCP2 LP2 AOP2 cap_cmim w=10u l=10u
+XCCN2 LN2 AON2 cap_cmim w=10u l=10u
+XZP0 VCM LP0 P2 P2B VDD VSS quantizer_tgate
+XZN0 VCM LN0 P2 P2B VDD VSS quantizer_tgate
+XZP1 VCM LP1 P2 P2B VDD VSS quantizer_tgate
+XZN1 VCM LN1 P2 P2B VDD VSS quantizer_tgate
+XZP2 VCM LP2 P2 P2B VDD VSS quantizer_tgate
+XZN2 VCM LN2 P2 P2B VDD VSS quantizer_tgate
+XWLP0 LP0 VSS cparasitic c=5f
+XWLN0 LN0 VSS cparasitic c=5f
+XWLP1 LP1 VSS cparasitic c=5f
+XWLN1 LN1 VSS cparasitic c=5f
+XWLP2 LP2 VSS cparasitic c=5f
+XWLN2 LN2 VSS cparasitic c=5f
+
 * COMPARATORS
 * The comparators rely on STRB held low in PD, which keeps every tail off.
-XK0 VDD VSS STRB SUMP SUMN THP0 THN0 OUTL0 OUTR0 quantizer_comparator
-XK1 VDD VSS STRB SUMP SUMN THP1 THN1 OUTL1 OUTR1 quantizer_comparator
-XK2 VDD VSS STRB SUMP SUMN THP2 THN2 OUTL2 OUTR2 quantizer_comparator
+XK0 VDD VSS STRB LP0 LN0 OUTL0 OUTR0 quantizer_comparator
+XK1 VDD VSS STRB LP1 LN1 OUTL1 OUTR1 quantizer_comparator
+XK2 VDD VSS STRB LP2 LN2 OUTL2 OUTR2 quantizer_comparator
 XL0 VDD VSS PD OUTL0 OUTR0 Q0 quantizer_latch
 XL1 VDD VSS PD OUTL1 OUTR1 Q1 quantizer_latch
 XL2 VDD VSS PD OUTL2 OUTR2 Q2 quantizer_latch

@@ -98,7 +98,7 @@ datasheet; block figures, with the runs that made them, are in doc/notes/.
 |---|---|---|
 | first integrator | cir/int1.spice, cir/ota1.spice, layout/int1.tcl | two-stage Miller OTA whose first stage is chopper stabilised (CHOP retimed to the fall of PH2 inside int1), SC-CMFB, 3 Cu of 1.5 pF (two 0.75 pF units each) and Ci1 of 4.5 pF (six units) per side, bootstrapped input switches, DAC gating, reset; drawn in Magic and simulated extracted |
 | second integrator | cir/int2.spice, cir/ota2.spice | the same OTA topology at a quarter of the current, C2s = C2i = 0.5 pF |
-| quantizer | cir/quantizer.spice | summing caps for a1 = 1.1 and a2 = 0.6 with a fill cap, three StrongARM latches with SR latches, rppd threshold ladder opened in power-down |
+| quantizer | cir/quantizer.spice | summing caps for a1 = 1.1 and a2 = 0.6 with a fill cap, three preamplifiers whose output offset is stored in PH2, StrongARM latches with SR latches behind them, rppd threshold ladder opened in power-down |
 | bias | cir/bias.spice | constant-gm core with rppd, start-up, PD gating, VCMI, core-current probe |
 | phases | cir/phases.spice | PD-gated phase buffers, logic clock and comparator strobe |
 | logic | rtl/darvox_logic.sv | DWA pointer and SEL, chopper toggle, wake-up sequencer, DOUT register |

@@ -4,7 +4,7 @@ The first mismatch run of the comparator offset testbench (30 samples at tt, sch
 
 Two effects were missed. The floating summing node loses about a quarter of its signal at the strobe, when the gate capacitance of the input devices rises, so every device offset is 1.3 times larger when referred to the node before the strobe. The short latch NMOS devices (2u/0.13u) carry about 11 mV of threshold mismatch a pair, and their length mismatch adds about 4 mV a device, while the input phase attenuates them only by about two.
 
-The design is not fixed yet (see the attempts below). Doubling the input devices lowers the summing node gain and raises the division at the strobe, so it gains little. The next steps are a longer, wider latch NMOS pair and a check of the strobe-to-Q delay at slow against the 3 ns from strobe to SEL.
+Doubling the input devices lowers the summing node gain and raises the division at the strobe, so it gains little. The attempts below led to a preamplifier in front of each latch.
 
 ## Attempts
 
@@ -28,6 +28,92 @@ testbench also refers to the summing node. Larger devices cannot reach 10 mV, so
 pending as out of reach after three attempts. The next step is to find each share by sampling
 one group of devices at a time, then to size the capacitors or the ladder where the share is,
 or to add a preamplifier; the timing from strobe to SEL at slow bounds any slower latch. 
+
+## Shares by device group
+
+The kit's mismatch models take an instance parameter mm_ok, so a trial copy of
+cir/quantizer.spice with mm_ok=0 on every device outside one group keeps only that group's
+mismatch. A copy with mm_ok=0 on every device read 6.39, -0.04 and -5.10 mV for Q0, Q1 and Q2 in
+both of two samples (`--samples 2`), which are the nominal offsets of the design at tt. Each group
+was then run with `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30` on its
+own trial copy of the StrongARM design (schematic, signoff's default seeds, 1 to 30 for samples 1
+to 30). Five groups ran while the machine was shared and were stopped before sample 30 to free
+the cores for the preamplifier runs; the table gives the samples that finished.
+
+| Group (devices with mismatch) | Samples | Q0 sigma | Q1 sigma | Q2 sigma |
+|---|---|---|---|---|
+| latch devices (XM5 to XM8) | 30 | 7.26 | 9.34 | 6.89 |
+| input pairs (XM1, XM2) | 30 | 2.95 | 3.02 | 3.21 |
+| reference pairs (XM3, XM4) | 26 | 2.11 | 2.68 | 2.74 |
+| reset and plate switches (quantizer_tgate) | 30 | 2.13 | 2.78 | 2.35 |
+| tail and reset devices of the StrongARM (XMT, XM9 to XM12) | 21 | 0.83 | 0.68 | 1.01 |
+| SR latch with its inverters | 18 | 0.33 | 0.51 | 0.35 |
+| ladder (rppd, its switches, tap capacitors, PD inverter) | 19 | 0.28 | 0.00 | 0.28 |
+| summing and threshold capacitors, fill resistors | 19 | 0.04 | 0.13 | 0.11 |
+| root-sum-square of the groups | | 8.4 | 10.6 | 8.5 |
+| every device (sign-off run of b9165b8) | 30 | 7.97 | 12.13 | 6.77 |
+
+Sigmas are in mV at the summing node. The latch devices hold most of the share at every
+comparator, and the pairs and the switches come next at about a third of it each. Seven times
+the latch area (attempt 2) did not remove the latch's share, which points at the latches'
+kickback: each StrongARM regenerates onto the floating summing node that all three share, so one
+comparator's latch mismatch also moves the trip points of the other two. We did not test this
+on its own. The nominal offsets of Q0 and Q2 (6.4 and -5.1 mV) use more than half the budget on
+their own.
+
+## Preamplifier with output offset storage
+
+The comparators now sit behind a preamplifier each, which keeps the latches off the summing node.
+
+- Four NMOS inputs of 16u/0.5u on a tail of 20 uA (SUMP, SUMN and the two threshold gates, wired
+  as the old StrongARM was), with rppd loads of about 35 kohm.
+- The outputs reach a two-input StrongARM (inputs 8u/0.5u) through 0.15 pF MIM capacitors whose
+  latch-side plates are switched to VCM in PH2, while the summing node and the threshold gates
+  sit at VCM as well. The capacitors store the preamplifier's output offset, and the latch's own
+  offset is divided by the preamplifier's gain.
+- The tails mirror a local branch of about 10 uA (rppd of 75 kohm), opened by a PMOS and pulled
+  down by an NMOS in PD, so the preamplifiers draw nothing in power-down.
+- The preamplifiers' input gates load the summing node and the threshold replicas in PH1 as they
+  do at the strobe, so the replicas no longer track it and the outer trip points moved to -9.1 and
+  +9.3 mV. Middle ladder resistors of 20.05 um and outer ones of 95.33 um (the same total) put
+  them back.
+
+Figures of the adopted design (schematic, trial clone of the product files, signoff's default
+seeds):
+
+| Figure | StrongARM alone (sign-off run of b9165b8) | With the preamplifiers |
+|---|---|---|
+| Q0, Q1, Q2 at 3 sigma, tt, 30 samples (mV) | 30.3, 37.1, -27.2 | -10.6, 5.6, -12.9 |
+| sigma of Q0, Q1, Q2 (mV) | 7.97, 12.13, 6.77 | 3.14, 1.83, 4.22 |
+| nominal Q0, Q1, Q2 at slow (mV) | 14.1, 0, -10.8 | -4.7, 0.0, 2.0 |
+| nominal Q0, Q1, Q2 at fast (mV) | -0.5, 0, 1.6 | -1.1, 0.0, 1.3 |
+| quantiser supply current at tt (uA) | 3.9 | 78.2 |
+| power-down current of the quantiser at tt (nA) | 4.9 | 7.7 |
+| wrong static codes at tt, slow, fast | 0, 0, 0 | 0, 0, 0 |
+
+The commands were `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30 -j 3`,
+`quant_offset --corner slow --samples 0` and `--corner fast --samples 0`, and `quant --corner C`
+for the three corners. The whole macro with the preamplifiers passed the pd bench at fast
+(0.675 uA against 1 uA) and the wakeup bench at slow (4.616 us against 5 us).
+
+The middle comparator is now well inside its budget, and the outer ones miss it by 0.6 and 2.9 mV.
+Two more attempts tried to close the outer comparators by moving the preamplifier's input
+devices out of weak inversion, on the idea that at the outer trip points each pair sits some
+50 mV off balance, so that a device mismatch stored at balance returns through unequal gm.
+Neither moved the outer sigmas, so the idea is wrong or not the whole cause (10 samples each,
+stopped there):
+
+| Attempt | Preamplifier | Q0 sigma | Q1 sigma | Q2 sigma |
+|---|---|---|---|---|
+| 4 (adopted) | 16u/0.5u inputs, 20 uA tail, 35 kohm loads | 3.14 | 1.83 | 4.22 |
+| 5 | 16u/0.5u inputs, 60 uA tail, 12 kohm loads | 2.88 | 1.54 | 4.03 |
+| 6 | 8u/0.5u inputs, 60 uA tail, 12 kohm loads | 3.22 | 1.72 | 4.30 |
+
+The rows comparator_offset_low and _high stay on the pending list with the adopted design's
+figures. What holds the outer comparators is not traced; the next step is the group split of
+the preamplifier design, with the plate and threshold switches (whose charge injection lands
+at the preamplifier's input after the offset is stored) and the threshold replica capacitors
+first.
 
 The offsets matter at -2 dBFS, where the quantiser overloads near the sine peaks. We ran the
 loop model (parameters of the model bench at slow) with three sets of offsets, in FS of y, where
