@@ -37,20 +37,20 @@ mismatch. A copy with mm_ok=0 on every device read 6.39, -0.04 and -5.10 mV for 
 both of two samples (`--samples 2`), which are the nominal offsets of the design at tt. Each group
 was then run with `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30` on its
 own trial copy of the StrongARM design (schematic, signoff's default seeds, 1 to 30 for samples 1
-to 30). Five groups ran while the machine was shared and were stopped before sample 30 to free
+to 30). Four groups ran while the machine was shared and were stopped before sample 30 to free
 the cores for the preamplifier runs; the table gives the samples that finished.
 
 | Group (devices with mismatch) | Samples | Q0 sigma | Q1 sigma | Q2 sigma |
 |---|---|---|---|---|
 | latch devices (XM5 to XM8) | 30 | 7.26 | 9.34 | 6.89 |
 | input pairs (XM1, XM2) | 30 | 2.95 | 3.02 | 3.21 |
-| reference pairs (XM3, XM4) | 26 | 2.11 | 2.68 | 2.74 |
+| reference pairs (XM3, XM4) | 30 | 2.16 | 2.59 | 2.63 |
 | reset and plate switches (quantizer_tgate) | 30 | 2.13 | 2.78 | 2.35 |
-| tail and reset devices of the StrongARM (XMT, XM9 to XM12) | 21 | 0.83 | 0.68 | 1.01 |
+| tail and reset devices of the StrongARM (XMT, XM9 to XM12) | 25 | 0.78 | 0.64 | 0.98 |
 | SR latch with its inverters | 18 | 0.33 | 0.51 | 0.35 |
 | ladder (rppd, its switches, tap capacitors, PD inverter) | 19 | 0.28 | 0.00 | 0.28 |
 | summing and threshold capacitors, fill resistors | 19 | 0.04 | 0.13 | 0.11 |
-| root-sum-square of the groups | | 8.4 | 10.6 | 8.5 |
+| root-sum-square of the groups | | 8.4 | 10.6 | 8.4 |
 | every device (sign-off run of b9165b8) | 30 | 7.97 | 12.13 | 6.77 |
 
 Sigmas are in mV at the summing node. The latch devices hold most of the share at every
