@@ -28,8 +28,8 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u 
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM1
 XM3 OUTP REFP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; reference pair, same gm as XM1
 XM4 OUTN REFN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM3
-XRP VDD OUTP VSS rppd w=0.5u l={rload} ; about 35 kohm, 0.35 V drop at balance
-XRN VDD OUTN VSS rppd w=0.5u l={rload} ; matches XRP
+XRP VDD OUTP VSS rppd w=0.5u l=67u ; about 35 kohm, 0.35 V drop at balance
+XRN VDD OUTN VSS rppd w=0.5u l=67u ; matches XRP
 XWP OUTP VSS cparasitic c=5f
 XWN OUTN VSS cparasitic c=5f
 .ends quantizer_preamp
@@ -54,7 +54,6 @@ XMB3 QB SET VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 XMB4 QB Q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirrors XMA4
 .ends quantizer_latch
 
-.param rload=67u rbias=144u ; preamplifier load and bias resistor lengths
 .subckt quantizer VDD VSS PD VREFP VREFN VCM INP INN X1P X1N X2P X2N P1 P1B P2 P2B STRB Q0 Q1 Q2
 
 * SUMMING CAPACITORS
@@ -162,7 +161,7 @@ XWTN2 THN2 VSS cparasitic c=8f
 
 * PREAMPLIFIER BIAS
 XMBS BIASTOP PD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; opens the bias branch in PD
-XRBIAS BIASTOP BIAS VSS rppd w=0.5u l={rbias} ; about 75 kohm, 10 uA
+XRBIAS BIASTOP BIAS VSS rppd w=0.5u l=144u ; about 75 kohm, 10 uA
 XMBD BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long for mirror accuracy
 XMBO BIAS PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the tails off in PD
 

@@ -60,11 +60,13 @@ proc area::devices {cells cell} {
             cap_cmim {
                 set width [value $line w]
                 set length [value $line l]
+                if {$width eq "" || $length eq ""} { error "$cell: capacitor without a numeric w and l: $line" }
                 set total [expr {$total + ($width + $cap_margin_um) * ($length + $cap_margin_um)}]
             }
             rppd {
                 set width [value $line w]
                 set length [value $line l]
+                if {$width eq "" || $length eq ""} { error "$cell: resistor without a numeric w and l: $line" }
                 set total [expr {$total + ($width + $resistor_margin_um) * ($length + $resistor_margin_um)}]
             }
             cparasitic {}
