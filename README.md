@@ -35,6 +35,18 @@ on the schematic" for these rows; int1 in them is its extraction, as the layout 
 signoff/darvox.toml sets. The sqndr and thd rows come from the loop model, whose parameters the
 model bench takes from block runs at the slow corner, with the noise bench's chopped figures.
 
+Since that run the quantiser has a preamplifier with output offset storage in front of each
+latch, and the loop model takes the DAC level under the ladder's load and the transistors' start
+state. A clean-clone CI run of commit 1ab54f2 (empty HOME, 8 cores, about 60 minutes on a
+machine shared with other runs) read the comparator offsets at -10.6, 5.6 and -12.9 mV at 3
+sigma at tt (30 samples, schematic; the middle row is met), 1.156 mW at tt (0.696 mW at slow,
+1.876 mW at fast), 0.675 uA in power-down at fast, 4.62 us of wake-up at slow and 59.7 ns of
+settling, but its model bench stopped on a resistor length given as a parameter, which the area
+estimate cannot read, so sqndr, thd and the x2_cap_as_x1 fault had no figure and that run ended
+SIGNOFF FAIL. Commit bdcb61f gives the lengths as numbers; its model bench, run alone
+(`signoff sim signoff/darvox.toml model --corner slow`), read 90.3 dB of SQNDR and -100.3 dBc of
+THD, and the whole of CI has not been run on it yet. The table below is the run of b9165b8.
+
 `signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 78,904
 (125,185 in the first drawing, without the chopper), int1.wiring_fF 3,111 (3,837 before), the
 planted layout fault (one Cu unit on the other side's nets) caught by LVS.

@@ -132,6 +132,12 @@ slow corner and the noise bench's figures at 85 C. The corners are tt (1.2 V, 27
 | Logic slack at the slow and fast library corners, 5% derate | at least 0 ns | 0.179, 0.036 ns | flow | routed logic |
 | Logic routing and DRC violations | 0 | 0 | flow | routed logic |
 
+The quantiser now has a preamplifier with output offset storage in front of each latch, which
+came after this run. A clean-clone CI run of commit 1ab54f2 read its comparator offsets at -10.6,
+5.6 and -12.9 mV at 3 sigma at tt (30 samples, schematic) and the supply power at 1.156 mW at tt,
+and the model bench of commit bdcb61f, run alone, read 90.3 dB of SQNDR and -100.3 dBc of THD at
+slow; the whole sign-off has not been run on that design yet (README, Results).
+
 The SQNDR stretch row and the three comparator offset rows are not met. The comparator offsets
 are about three times their budget. The model's SQNDR and THD rows take five seeded draws of
 the comparator offsets at their 10 mV budget around the nominal offsets of the quantiser's
