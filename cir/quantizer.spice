@@ -172,11 +172,11 @@ XA2 VDD VSS BIAS SUMP SUMN THP2 THN2 AOP2 AON2 quantizer_preamp
 
 * OUTPUT OFFSET STORAGE
 XCCP0 LP0 AOP0 cap_cmim w=10u l=10u ; 0.15 pF, ten times the latch input
-XCCN0 LN0 AON0 cap_cmim w=10u l=10u
-XCCP1 LP1 AOP1 cap_cmim w=10u l=10u
-XCCN1 LN1 AON1 cap_cmim w=10u l=10u
-XCCP2 LP2 AOP2 cap_cmim w=10u l=10u
-XCCN2 LN2 AON2 cap_cmim w=10u l=10u
+XCCN0 LN0 AON0 cap_cmim w=10u l=10u ; matches XCCP0
+XCCP1 LP1 AOP1 cap_cmim w=10u l=10u ; as XCCP0
+XCCN1 LN1 AON1 cap_cmim w=10u l=10u ; as XCCP0
+XCCP2 LP2 AOP2 cap_cmim w=10u l=10u ; as XCCP0
+XCCN2 LN2 AON2 cap_cmim w=10u l=10u ; as XCCP0
 XZP0 VCM LP0 P2 P2B VDD VSS quantizer_tgate
 XZN0 VCM LN0 P2 P2B VDD VSS quantizer_tgate
 XZP1 VCM LP1 P2 P2B VDD VSS quantizer_tgate
