@@ -43,10 +43,15 @@ BINP INPS 0 V = v(VCMS) + (v(L0)*v(W0) + v(L1)*v(W1) + v(L2)*v(W2))/2
 BINN INNS 0 V = v(VCMS) - (v(L0)*v(W0) + v(L1)*v(W1) + v(L2)*v(W2))/2
 RINP INPS INP 200
 RINN INNS INN 200
-RX1P VCMS X1P 300
-RX1N VCMS X1N 300
-RX2P VCMS X2P 300
-RX2N VCMS X2N 300
+
+* x1 and x2 at VCM, or above it by x1cm and x2cm for a common-mode trial
+.param x1cm=0 x2cm=0
+VX1CM X1CM VCMS {x1cm}
+VX2CM X2CM VCMS {x2cm}
+RX1P X1CM X1P 300
+RX1N X1CM X1N 300
+RX2P X2CM X2P 300
+RX2N X2CM X2N 300
 
 * DEVICE UNDER TEST
 XQ VDD 0 PD VREFP VREFN VCM INP INN X1P X1N X2P X2N P1 P1B P2 P2B STRB Q0 Q1 Q2 quantizer
@@ -57,9 +62,10 @@ XWQ2 Q2 0 cparasitic c=10f
 .save v(Q0) v(Q1) v(Q2) v(XQ.SUMP) v(XQ.SUMN) v(VDD)
 
 
-* The plates behind the preamplifiers float until the first PH2, so a 1 Tohm shunt on every
-* node gives the operating point its DC path.
-.option rshunt=1e12
+* The plates behind the preamplifiers float until the first PH2, so a shunt on every node gives
+* the operating point its DC path. With 1 Tohm the operating point of some mismatch samples failed
+* (sample 17 of 30 at tt). 10 Gohm drains a 1 pF node by less than 5 uV in a clock.
+.option rshunt=1e10
 .control
 set num_threads=1
 

@@ -20,14 +20,16 @@ XM11 LEFT STRB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2
 XM12 RIGHT STRB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XM11
 .ends quantizer_comparator
 
-* Preamplifier with a second input pair on the same tail, so OUTP - OUTN follows
-* (INP - INN) - (REFP - REFN)
+* Preamplifier with two pairs, each comparing one side of the summing node with its threshold gate,
+* so OUTP - OUTN follows (INP - INN) - (REFP - REFN). At the trip point each pair is at balance
+* as it is in PH2, which keeps the stored offset valid at the outer thresholds.
 .subckt quantizer_preamp VDD VSS BIAS INP INN REFP REFN OUTP OUTN
-XMT TAIL BIAS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice the bias diode, 20 uA
-XM1 OUTN INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; 8 um2, offset left after storage is the residue off balance
-XM2 OUTP INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM1
-XM3 OUTP REFP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; reference pair, same gm as XM1
-XM4 OUTN REFN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM3
+XMTA TAILA BIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the bias diode, 10 uA
+XMTB TAILB BIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches XMTA
+XM1 OUTN INP TAILA VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; 8 um2 keeps each device's mismatch near 1.4 mV before the PH2 storage takes it out
+XM3 OUTP REFP TAILA VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; on the tail of XM1, so the pair is at balance at every trip point
+XM2 OUTP INN TAILB VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; matches XM1
+XM4 OUTN REFN TAILB VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.64p as=3.64p pd=21.8u ps=21.8u ; pairs with XM2
 XRP VDD OUTP VSS rppd w=0.5u l=67u ; about 35 kohm, 0.35 V drop at balance
 XRN VDD OUTN VSS rppd w=0.5u l=67u ; matches XRP
 XWP OUTP VSS cparasitic c=5f
@@ -113,10 +115,10 @@ XWDN FILLN VSS cparasitic c=10f
 * TAPH - TAPL is 0.4 V times 0.25 pF / 0.875 pF. The threshold caps below scale it by the same
 * parasitic ratio as the summing node.
 XMLP VREFP PD LADDERTOP VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 100 ohm against 24k, opens the ladder in PD
-XRT LADDERTOP TAPH VSS rppd w=1u l=95.33u ; about 24.8k, 10 uA through the ladder
-XRM1 TAPH TAPM VSS rppd w=1u l=20.05u ; about 5.2k, outer trip points back in place with the preamplifiers
-XRM2 TAPM TAPL VSS rppd w=1u l=20.05u ; matches XRM1
-XRB TAPL LADDERBOTTOM VSS rppd w=1u l=95.33u ; matches XRT
+XRT LADDERTOP TAPH VSS rppd w=1u l=94.33u ; about 24.5k, 10 uA through the ladder
+XRM1 TAPH TAPM VSS rppd w=1u l=21.05u ; about 5.5k, outer trip points back in place with the split-tail preamplifiers
+XRM2 TAPM TAPL VSS rppd w=1u l=21.05u ; matches XRM1
+XRB TAPL LADDERBOTTOM VSS rppd w=1u l=94.33u ; matches XRT
 XMLN LADDERBOTTOM PDB VREFN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 100 ohm at 0.3 V, mirrors XMLP
 XCTH TAPH VSS cap_cmim w=11.55u l=11.55u ; 0.2 pF holds the tap while the threshold caps share charge
 XCTM TAPM VSS cap_cmim w=11.55u l=11.55u ; 0.2 pF, as XCTH

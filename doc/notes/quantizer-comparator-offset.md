@@ -65,8 +65,10 @@ their own.
 
 The comparators now sit behind a preamplifier each, which keeps the latches off the summing node.
 
-- Four NMOS inputs of 16u/0.5u on a tail of 20 uA (SUMP, SUMN and the two threshold gates, wired
-  as the old StrongARM was), with rppd loads of about 35 kohm.
+- Four NMOS inputs of 16u/0.5u with rppd loads of about 35 kohm. Attempts 4 to 6 put all four
+  on one tail of 20 uA (SUMP, SUMN and the two threshold gates, wired as the old StrongARM was).
+  The design now has two tails of 10 uA, one for SUMP against the positive threshold gate and one
+  for SUMN against the negative one (attempt 7 below).
 - The outputs reach a two-input StrongARM (inputs 8u/0.5u) through 0.15 pF MIM capacitors whose
   latch-side plates are switched to VCM in PH2, while the summing node and the threshold gates
   sit at VCM as well. The capacitors store the preamplifier's output offset, and the latch's own
@@ -78,26 +80,29 @@ The comparators now sit behind a preamplifier each, which keeps the latches off 
   +9.3 mV. Middle ladder resistors of 20.05 um and outer ones of 95.33 um (the same total) put
   them back.
 
-Figures of the adopted design (schematic, trial clone of the product files, signoff's default
+Figures of the designs (schematic, trial clone of the product files, signoff's default
 seeds):
 
-| Figure | StrongARM alone (sign-off run of b9165b8) | With the preamplifiers |
-|---|---|---|
-| Q0, Q1, Q2 at 3 sigma, tt, 30 samples (mV) | 30.3, 37.1, -27.2 | -10.6, 5.6, -12.9 |
-| sigma of Q0, Q1, Q2 (mV) | 7.97, 12.13, 6.77 | 3.14, 1.83, 4.22 |
-| nominal Q0, Q1, Q2 at slow (mV) | 14.1, 0, -10.8 | -4.7, 0.0, 2.0 |
-| nominal Q0, Q1, Q2 at fast (mV) | -0.5, 0, 1.6 | -1.1, 0.0, 1.3 |
-| quantiser supply current at tt (uA) | 3.9 | 78.2 |
-| power-down current of the quantiser at tt (nA) | 4.9 | 7.7 |
-| wrong static codes at tt, slow, fast | 0, 0, 0 | 0, 0, 0 |
+| Figure | StrongARM alone (sign-off run of b9165b8) | One-tail preamplifiers (attempt 4) | Split tails (attempt 7) |
+|---|---|---|---|
+| Q0, Q1, Q2 at 3 sigma, tt, 30 samples (mV) | 30.3, 37.1, -27.2 | -10.6, 5.6, -12.9 | 5.85, 8.02, 8.09 |
+| sigma of Q0, Q1, Q2 (mV) | 7.97, 12.13, 6.77 | 3.14, 1.83, 4.22 | 1.88, 2.54, 2.65 |
+| nominal Q0, Q1, Q2 at tt (mV) | 6.4, 0.0, -5.1 | | -0.11, -0.04, 0.27 |
+| nominal Q0, Q1, Q2 at slow (mV) | 14.1, 0, -10.8 | -4.7, 0.0, 2.0 | 2.14, -0.04, -2.06 |
+| nominal Q0, Q1, Q2 at fast (mV) | -0.5, 0, 1.6 | -1.1, 0.0, 1.3 | -1.38, 0.04, 1.46 |
+| quantiser supply current at tt (uA) | 3.9 | 78.2 | 71.6 |
+| power-down current of the quantiser at tt (nA) | 4.9 | 7.7 | 6.9 |
+| wrong static codes at tt, slow, fast | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| worst strobe to Q delay at slow (ns) | | | 0.64 |
 
 The commands were `signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30 -j 3`,
 `quant_offset --corner slow --samples 0` and `--corner fast --samples 0`, and `quant --corner C`
-for the three corners. The whole macro with the preamplifiers passed the pd bench at fast
-(0.675 uA against 1 uA) and the wakeup bench at slow (4.616 us against 5 us).
+for the three corners. The whole macro with the one-tail preamplifiers passed the pd bench at
+fast (0.675 uA against 1 uA) and the wakeup bench at slow (4.616 us against 5 us). Attempt 7
+was run with `-j 1`, and its 3 sigma figures are the statistic signoff prints for the rows.
 
-The middle comparator is now well inside its budget, and the outer ones miss it by 0.6 and 2.9 mV.
-Two more attempts tried to close the outer comparators by moving the preamplifier's input
+With one tail (attempt 4) the middle comparator was well inside its budget, and the outer ones
+missed it by 0.6 and 2.9 mV. Two more attempts tried to close the outer comparators by moving the preamplifier's input
 devices out of weak inversion, on the idea that at the outer trip points each pair sits some
 50 mV off balance, so that a device mismatch stored at balance returns through unequal gm.
 Neither moved the outer sigmas, so the idea is wrong or not the whole cause (10 samples each,
@@ -105,25 +110,88 @@ stopped there):
 
 | Attempt | Preamplifier | Q0 sigma | Q1 sigma | Q2 sigma |
 |---|---|---|---|---|
-| 4 (adopted) | 16u/0.5u inputs, 20 uA tail, 35 kohm loads | 3.14 | 1.83 | 4.22 |
+| 4 | 16u/0.5u inputs, 20 uA tail, 35 kohm loads | 3.14 | 1.83 | 4.22 |
 | 5 | 16u/0.5u inputs, 60 uA tail, 12 kohm loads | 2.88 | 1.54 | 4.03 |
 | 6 | 8u/0.5u inputs, 60 uA tail, 12 kohm loads | 3.22 | 1.72 | 4.30 |
 
-The rows comparator_offset_low and _high stay on the pending list with the adopted design's
-figures. What holds the outer comparators is not traced; the next step is the group split of
-the preamplifier design, with the plate and threshold switches (whose charge injection lands
-at the preamplifier's input after the offset is stored) and the threshold replica capacitors
-first.
+### Shares of the one-tail preamplifier design
+
+The one-tail design (attempt 4) was split into groups as the StrongARM design was. Each
+trial copy of the product files sets mm_ok=0 on every device outside one group, and gives
+quantizer_tgate a parameter that carries mm_ok to its two devices, so that each switch instance
+falls in its own group. A copy with mm_ok=0 everywhere read -0.34, -0.04 and 0.49 mV in both of
+two samples, which are the nominal offsets at tt. Each group then ran with `signoff sim
+signoff/darvox.toml quant_offset --corner tt --samples 30` (with `-j 3` for the input pairs,
+`-j 1` for the latch devices and `-j 2` for the rest) from the root of its trial copy, with
+signoff's default seeds and the deck's shunt of 1 Tohm at the time. Every sample gave a figure.
+Sigmas are in mV at the summing node.
+
+| Group (devices with mismatch) | Samples | Q0 sigma | Q1 sigma | Q2 sigma |
+|---|---|---|---|---|
+| preamplifier input pairs (XM1 to XM4) | 30 | 2.09 | 0.12 | 2.52 |
+| preamplifier loads, tails and bias branch (XMT, XRP, XRN, XMBS, XRBIAS, XMBD, XMBO) | 30 | 0.12 | 0.04 | 0.13 |
+| storage capacitors and their VCM switches (XCC, XZ) | 30 | 0.04 | 0.07 | 0.05 |
+| StrongARM and SR latch devices | 30 | 2.07 | 1.64 | 2.00 |
+| plate, threshold and reset switches (quantizer_tgate other than XZ) | 30 | 0.06 | 0.04 | 0.06 |
+| threshold replica and summing capacitors, fill resistors | 30 | 0.06 | 0.04 | 0.06 |
+| ladder (rppd, its switches, tap capacitors, PD inverter) | 30 | 0.58 | 0.00 | 0.57 |
+| every device (attempt 4) | 30 | 3.14 | 1.83 | 4.22 |
+
+The bisection resolves about 0.075 mV, so the sigmas of 0.06 mV and below only say that the
+group does not count. The switches, whose charge lands after the offset is stored, and the
+threshold replica capacitors do not explain the outer comparators. The input pairs do. The middle
+comparator's pairs sit at balance both in PH2 and at its trip point, so its stored offset holds,
+while at an outer trip point each threshold gate is about 57 mV from VCM. With all four inputs
+on one tail the pair on the higher gates takes nearly all of the 20 uA in weak inversion, so the
+gm of each device at the trip point differs from the gm at which its offset was stored, and most
+of each device's threshold mismatch (about 1.4 mV for 16u/0.5u) comes back. More tail current in
+attempts 5 and 6 left the devices too close to weak inversion to change this.
+
+The latch devices hold the other large share, about 2 mV at every comparator, which is what
+is left of the latch's offset after the preamplifier's gain. It is the next step if more margin
+is needed, through more preamplifier gain or larger StrongARM devices within the 3 ns from the
+strobe to a valid SEL at slow.
+
+### Split tails (attempt 7)
+
+Each preamplifier now has two tails of 10 uA, each from a 2u/1u device like the bias diode. XM1
+(SUMP) and XM3 (positive threshold gate) share one, XM2 (SUMN) and XM4 (negative threshold gate)
+the other, with the drains as before, so the output still follows the summing node less the
+threshold. Because the summing node and the threshold replicas have the same common mode, each
+pair is at balance at its trip point as it is in PH2, at every comparator, and the stored offset
+of the pairs holds. A mismatch of the two tails moves both outputs together. The gate loading of
+the summing node changed with it and moved the outer trip points inward by 4.4 mV at tt, so the
+middle ladder resistors went from 20.05 to 21.05 um and the outer ones from 95.33 to 94.33 um (the
+same total).
+
+| Attempt | Preamplifier | Samples | Q0, Q1, Q2 at 3 sigma (mV) | Q0 sigma | Q1 sigma | Q2 sigma |
+|---|---|---|---|---|---|---|
+| 4 | 16u/0.5u inputs, 20 uA tail, 35 kohm loads | 30 | -10.6, 5.6, -12.9 | 3.14 | 1.83 | 4.22 |
+| 5 | 16u/0.5u inputs, 60 uA tail, 12 kohm loads | 10 | not computed | 2.88 | 1.54 | 4.03 |
+| 6 | 8u/0.5u inputs, 60 uA tail, 12 kohm loads | 10 | not computed | 3.22 | 1.72 | 4.30 |
+| 7 (adopted) | 16u/0.5u inputs, two 10 uA tails, 35 kohm loads | 30 | 5.85, 8.02, 8.09 | 1.88 | 2.54 | 2.65 |
+
+Attempt 7 meets all three rows at tt on the schematic (`signoff sim signoff/darvox.toml
+quant_offset --corner tt --samples 30 -j 1`, with the deck's shunt at 10 Gohm as the note
+"Quantizer preamplifier: failed operating point in one mismatch sample" describes). The middle
+comparator's sigma rose from 1.83 to 2.54 mV, and the three sigmas are now alike, close to the
+latch share of about 2 mV found above.
+The quant bench read no wrong code at tt, slow and fast, a worst strobe to Q delay of 0.40, 0.64
+and 0.29 ns, and a quantiser supply current of 71.6 uA at tt. The whole macro read 0.681 uA in
+power-down at fast (`signoff sim signoff/darvox.toml pd --corner fast -j 1`, against 1 uA) and
+4.616 us of wake-up at slow (`wakeup --corner slow -j 1`, against 5 us). The
+strobe bench (`strobe --corner slow -j 1`) simulates the phases block alone and read 0.603 ns of
+margin.
 
 The offsets matter at -2 dBFS, where the quantiser overloads near the sine peaks. We ran the
-loop model (parameters of the model bench at slow) with three sets of offsets, in FS of y, where
+loop model (parameters of the model bench at slow, before the chopper) with three sets of offsets, in FS of y, where
 150 mV at the summing node is 1 FS:
 
 | Offsets of Q0, Q1, Q2 (FS of y) | SQNDR at -2 dBFS | THD at -2 dBFS |
 |---|---|---|
 | 0, 0, 0 | 85.4 dB | -93.9 dBc |
 | +0.058, 0.000, -0.035 (nominal devices at slow, as the model bench takes them) | 85.1 dB | -92.5 dBc |
-| +0.14, -0.26, -0.20 (the 3 sigma figures above) | 80.1 dB | -81.4 dBc |
+| +0.14, -0.26, -0.20 (the 3 sigma figures of the StrongARM alone) | 80.1 dB | -81.4 dBc |
 
 A part at the 3 sigma offsets loses 5 dB of SQNDR and 11 dB of THD at -2 dBFS, and reads
 -83.5 dBc of THD at -3 dBFS against the -90 dBc row, so the 10 mV budget is needed and the model's sqndr and thd rows, which take the nominal offsets, do not
