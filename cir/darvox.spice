@@ -33,6 +33,31 @@ xw15 CLKO VSS cparasitic c=20f
 * The logic runs from VDDL, which the supply switch opens and clamps to VSS in power-down, so
 * its leakage leaves the power-down current. Its reset RST outlasts PD until VDDL is up.
 xsupply VDD VSS PD VDDL RST logic_supply
-xlogic VDDL VSS CLKO RST Q2 Q1 Q0 SEL2 SEL1 SEL0 CHOP RSTI DOUT1 DOUT0 READY logic
+xlogic VDDL VSS CLKO RST Q2 Q1 Q0 SEL2 SEL1 SEL0 CHOP RSTI DOUT1L DOUT0L READYL logic
+
+* OUTPUT GATES
+* READY and DOUT leave the macro through gates on VDD that the reset holds low, because the
+* logic's own buffers float with VDDL clamped. Each is a NAND with RST inverted, then an
+* inverter.
+XMRN RSTN RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, RST only gates the output NANDs
+XMRP RSTN RST VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches XMRN
+XMAN1 READYB READYL READYS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series NMOS at twice the PMOS width to offset the stack
+XMAN2 READYS RSTN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off while RST is high, so a floating READYL draws no current
+XMAP1 READYB READYL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, the NAND PMOS on READYL
+XMAP2 READYB RSTN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds READYB high in power-down
+XMON READY READYB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds READY at VSS against 1 nA (3.8 uV at fast in the pd bench), adds about 0.1 ns
+XMOP READY READYB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMON
+XMBN1 DOUT1B DOUT1L DOUT1S VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMAN1
+XMBN2 DOUT1S RSTN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMAN2
+XMBP1 DOUT1B DOUT1L VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XMAP1
+XMBP2 DOUT1B RSTN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XMAP2
+XMCN DOUT1 DOUT1B VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMON
+XMCP DOUT1 DOUT1B VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMOP
+XMDN1 DOUT0B DOUT0L DOUT0S VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMAN1
+XMDN2 DOUT0S RSTN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMAN2
+XMDP1 DOUT0B DOUT0L VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XMAP1
+XMDP2 DOUT0B RSTN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XMAP2
+XMEN DOUT0 DOUT0B VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMON
+XMEP DOUT0 DOUT0B VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMOP
 
 .ends darvox

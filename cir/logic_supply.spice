@@ -5,18 +5,20 @@ XMH VDDL PD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=13.6p pd=47.6u ps=
 XMCL VDDL PD VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; holds the logic supply at VSS in power-down
 XCD VDDL VSS cap_cmim w=36.5u l=36.5u ; 2 pF keeps the logic supply within about 60 mV through a clock edge
 
-* RESET STRETCH
-* RST rises with PD at once and falls 12 to 19 ns after PD, so the flip-flops leave reset only
-* once the logic supply is back (within 3 ns of PD falling). A PD pulse must last 25 ns, because
-* the delay capacitor charges only through its resistor.
-XRD PD PDD VSS rppd w=0.5u l=96u ; 50 kohm
-XCDL PDD VSS cap_cmim w=16.33u l=16.33u ; 0.4 pF, 20 ns with the resistor
-XMN1 RSTB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; NOR of PD and its delayed copy
-XMN2 RSTB PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP1 NORM PD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMP2 RSTB PDD NORM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* SUPPLY-GOOD DETECTOR
+* LOW is high while VDDL is under the inverter's threshold (0.60 V at ss and -20 C, 0.99 V at
+* ff and 85 C), so RST falls only once VDDL is back, however short the PD pulse.
+XMPD LOW VDDL VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMND LOW VDDL VSS VSS sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; weak, to set the threshold high
+
+* RESET
+* RST is the OR of PD and LOW, on VDD.
+XMN1 RSTB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; PD input of the NOR, small
+XMN2 RSTB LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; LOW input of the NOR, as XMN1
+XMP1 NORM PD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series PMOS at twice the NMOS width to offset the stack
+XMP2 RSTB LOW NORM VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XMP1
 XMN3 RST RSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the reset tree of the logic
-XMP3 RST RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP3 RST RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice XMN3 for the weaker PMOS
 XCWR RST VSS cparasitic c=20f ; to the logic block
 
 .ends logic_supply

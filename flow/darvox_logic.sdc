@@ -6,6 +6,14 @@ set period 162.76
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
+# SUPPLY DROOP
+# The logic runs from VDDL, which sags by up to 59 mV at ss while the logic switches, and the
+# slow library is at 1.08 V. The setup uncertainty carries the 124 ps by which the code to SEL
+# edges arrived late on the drooped supply at ss. A voltage derate would not stay, because the
+# timing report sets its own global derate after reading this file.
+set droop_delay 0.13
+set_clock_uncertainty -setup [expr {0.2 + $droop_delay}] [get_clocks clk]
+
 # QUANTISER TO DAC SELECT
 # At slow the strobe follows the PH1E pin edge, 4 ns before mid-period, by 1.24 ns and the
 # latches decide 0.74 ns later (strobe and quant testbenches), so the code arrives 2.0 ns after

@@ -52,7 +52,7 @@ The logic's own 0.86 uA still left the macro at 1.32 uA against 1 uA (the sign-o
 
 ## Switched logic supply
 
-The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS header of 40u/0.5u (about 200 ohm at slow) opens VDDL in power-down and an NMOS clamps it to VSS, and 2 pF of MIM capacitance holds VDDL within about 60 mV through a clock edge at slow. The block draws about 13.5 nA at fast and 85 C in power-down. Because the flip-flops lose their state with VDDL, the logic's reset RST is PD stretched by an rppd and MIM delay: it rises with PD and falls 12 to 19 ns after PD falls (ff at 85 C and ss at -20 C, runs of the block alone), while VDDL is back within 3 ns. The logic's outputs, RSTI among them, are held low in power-down only by the off devices of the clamped buffers (design review D10), where the phases block holds every switch open anyway.
+The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS header of 40u/0.5u (about 200 ohm at slow) opens VDDL in power-down and an NMOS clamps it to VSS, and 2 pF of MIM capacitance holds VDDL within about 60 mV through a clock edge at slow. The block draws about 13.5 nA at fast and 85 C in power-down. Because the flip-flops lose their state with VDDL, the logic's reset RST rises with PD and falls only once a supply-good detector on VDDL has seen VDDL come back (doc/notes/logic-supply-good.md). READY and DOUT leave the macro through gates on VDD that RST holds low (see below). RSTI and the other logic outputs are still held low in power-down only by the off devices of the clamped buffers, where the phases block holds every switch open anyway.
 
 | Run | current_ua | vdd_ua | references_ua |
 |---|---|---|---|
@@ -61,6 +61,41 @@ The logic now runs from its own supply VDDL (cir/logic_supply.spice). A PMOS hea
 
 The row is met.
 
-Design review case D9 showed that a PD pulse shorter than about 16 ns ends the reset before VDDL is back, because the delay capacitor charges only through its resistor. A PMOS that fills the capacitor while PD is high fixed that in runs of the block alone, and the pd run at fast read 0.482 uA with it. In the macro, though, the loop run at tt stopped on a time step too small at the PD release (sign-off run of commit cfffa0e), and with the 2 pF also split into two 1 pF units the pd run at fast stopped at 4.73 us after READY had risen two clocks early (commit 9b14e16). Neither was traced, so the schematic is back to the block as reviewed, and the datasheet asks for PD pulses of at least 25 ns.
+Design review case D9 showed that a PD pulse shorter than about 16 ns ended the reset before VDDL was back, because the delay capacitor charged only through its resistor. A PMOS that filled the capacitor while PD was high fixed that in runs of the block alone, but in the macro the loop run at tt stopped on a time step too small at the PD release (sign-off run of commit cfffa0e), and with the 2 pF also split into two 1 pF units the pd run at fast stopped at 4.73 us after READY had risen two clocks early (commit 9b14e16). The delay is now replaced by the supply-good detector, and the pd_pulse bench shows the reset through pulses of 2 to 50 ns (doc/notes/logic-supply-good.md).
+
+## Outputs in power-down
+
+READY, DOUT1 and DOUT0 leave the logic as READYL, DOUT1L and DOUT0L and pass through a NAND with RST inverted and an inverter, all on VDD (cir/darvox.spice). While RST is high the NMOS of each output inverter holds the pin at VSS, whatever the floating logic output does, and the NAND's series NMOS is off, so a logic output at mid-rail draws no current. The gates add about 0.1 ns to READY and DOUT, which the loop's time average of the code and the wake-up figure do not see.
+
+The pd bench pulls 1 nA into each output from a supply of its own (a resistor of VDD/1 nA) and prints outputs_pd_v, the highest of the three outputs over the last microsecond of power-down.
+
+| Run | current_ua | vdd_ua | references_ua | outputs_pd_v |
+|---|---|---|---|---|
+| `signoff sim signoff/darvox.toml pd --corner fast`, before the output gates (last sign-off run) | 0.569 | 0.532 | 0.037 | not read |
+| `signoff sim signoff/darvox.toml pd --corner fast`, detector and output gates | 0.590 | 0.553 | 0.037 | 3.8 uV |
+| `signoff sim signoff/darvox.toml pd --corner slow`, the same | 0.0064 | 0.0060 | 0.0004 | 0.9 uV |
+| `signoff sim signoff/darvox.toml wakeup --corner slow`, the same | wake-up 4.616 us | | | |
+| `signoff sim signoff/darvox.toml pd --corner fast`, with the preamplified quantiser (commit 0ecaa53) | 0.705 | 0.670 | 0.035 | 3.8 uV |
+| `signoff sim signoff/darvox.toml pd --corner slow`, the same | 0.0068 | 0.0066 | 0.0002 | 0.9 uV |
+
+The output gates and the detector add 21 nA at fast and 85 C, and the pd_current row stays met. The preamplifiers of the quantiser add about 0.1 uA more. The rows pd_outputs (0.05 V at slow and fast) and pd_current hold these runs. READY rose at 4.894 us in both pd runs, as before.
 
 The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
+
+## Supply droop and timing
+
+VDDL sags while the logic switches, and the flow's slow library is at 1.08 V, so static timing did not see the droop (design review D11). The header is left as it is, because no width makes the droop zero and the slow library sits at the lowest supply. Instead flow/darvox_logic.sdc adds 0.13 ns to the setup uncertainty, which covers the 124 ps by which the quantiser code to SEL edges arrived late on the drooped supply at ss in the review's runs. A voltage derate in the SDC would not have stayed, because flow/report.tcl sets its own global 5% derate after reading the SDC. The hold uncertainty stays at 0.2 ns. With the new margin the flow placed one hold delay cell fewer and one buffer more (a second buffer on the quantiser code input), so the cell netlist was renewed with `make cells` and `make cells-copy`.
+
+| Run | setup, slow | hold, fast | therm to SEL, slow |
+|---|---|---|---|
+| last sign-off run, without the droop margin | 0.179 ns | 0.036 ns | 1.141 ns |
+| `signoff sim signoff/darvox.toml dwa_flow`, with the droop margin | 0.121 ns | 0.033 ns | 1.070 ns |
+
+Both slacks stay positive and the route has 0 violations. The droop at ss after the change of the reset and outputs is the 59 mV of the review within 2 mV. At ff it is 120 mV, twice as large, because the edges are faster. The fast library is at 1.32 V, so the hold check at fast does not see that droop either. A droop that delayed the capture clock more than the data would eat into the 0.033 ns hold slack; that was not simulated.
+
+| Run | VDDL droop |
+|---|---|
+| `signoff sim signoff/darvox.toml pd --corner slow`, running loop after READY, logic as cells | 60.4 mV |
+| `signoff sim signoff/darvox.toml pd --corner fast`, the same | 119.7 mV |
+| `signoff sim signoff/darvox.toml pd_pulse --corner slow`, logic alone on a 20 ns clock | 54.9 mV |
+
