@@ -26,12 +26,11 @@ end
 let supply_power = -v(vdd)*i(vvdd) - v(refp_src)*i(vvrefp) - v(refn_src)*i(vvrefn) - v(vcm_src)*i(vvcm)
 meas tran ptotal avg supply_power from=$&window_start to=$&window_stop
 
-* MEAN CODE
-* DOUT changes at the same phase of every clock and the window is 128 whole clocks,
-* so the time average of the code equals the mean of its 128 samples.
+* CODE
+* The mean code is taken from the state trace below, over the codes of clocks 0 to 127. A time
+* average over the window would weigh the codes of clocks 0 and 128 by 0.63 and 0.37.
 let vdd_level = v(vdd)[length(time) - 1]
 let code = (2*v(dout1) + v(dout0))/vdd_level
-meas tran mean_code avg code from=$&window_start to=$&window_stop
 
 * OUTPUT EXCURSION
 * The continuous waveforms include the kick of every phase edge, so they give the headroom
@@ -106,9 +105,15 @@ end
 * comparison with the model: x1, x2 and DOUT where PH2E starts to fall, and the summing node
 * where PH1E starts to fall, just ahead of the strobe. Clock 0 is the first that integrates.
 * The release of RSTI at the start of its PH1 leaves a few mV on x1 and x2, so their values at
-* the end of that PH1 are the state that the model starts from.
+* the end of that PH1 are the state that the model starts from. The common modes of x1 and x2
+* against VCM at the strobes of clocks 0 to 127 are printed because they move the outer trip points.
 let ready_clock = floor((tready - 10e-9)/period)
 let sum_diff = v(xdut.xquant.sump) - v(xdut.xquant.sumn)
+let x1_cm = (v(xdut.x1p) + v(xdut.x1n))/2 - v(vcm_src)
+let x2_cm = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm_src)
+let x1_cm_sum = 0
+let x2_cm_sum = 0
+let code_sum = 0
 let k = ready_clock - 1
 while k le ready_clock + 129
   let strobe_time = 10e-9 + k*period + period/2 - 4e-9
@@ -134,10 +139,18 @@ while k le ready_clock + 129
     let start_x1_fs = x1_diff[strobe_index]/0.6
     let start_x2_fs = x2_diff[strobe_index]/0.6
   end
+  if clock ge 0
+    if clock lt 128
+      let x1_cm_sum = x1_cm_sum + x1_cm[strobe_index]
+      let code_sum = code_sum + trace_code
+      let x2_cm_sum = x2_cm_sum + x2_cm[strobe_index]
+    end
+  end
   let k = k + 1
 end
 
 * FIGURES
+let mean_code = code_sum/128
 let mean_fs = (2*mean_code - 3)/3
 let code_error_fs = abs(mean_fs - dc_fs)
 let power_mw = 1e3*ptotal
@@ -161,5 +174,9 @@ echo "chop_edges = $&chop_edges"
 echo "chop_edges_per_clock = $&chop_edges_per_clock"
 echo "start_x1_fs = $&start_x1_fs"
 echo "start_x2_fs = $&start_x2_fs"
+let x1_cm_mv = 1e3*x1_cm_sum/128
+let x2_cm_mv = 1e3*x2_cm_sum/128
+echo "x1_cm_mv = $&x1_cm_mv"
+echo "x2_cm_mv = $&x2_cm_mv"
 .endc
 .end

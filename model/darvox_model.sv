@@ -27,6 +27,9 @@ module darvox_model #(
   input  real        ota1_offset,    // OTA1 input-referred offset, full scale
   input  real        flicker_k,      // OTA1 flicker density times frequency, full scale squared
   input  real        unit_sigma,     // DAC unit mismatch, relative
+  input  real        dac_level,      // reference span under the ladder's load over its unloaded span
+  input  real        x1_start,       // states that the first clock after the reset integrates from
+  input  real        x2_start,
   input  longint     seed_units,     // DAC unit draw
   input  longint     seed_comparators, // comparator offset draw
   output logic [1:0] dout,
@@ -60,17 +63,6 @@ module darvox_model #(
   longint     state_flicker;
   longint     state_units;
   longint     state_comparators;
-  real        dac_level = 1.0;   // reference span under the ladder's load over its unloaded span
-  real        x1_start = 0.0;    // states that the first clock after the reset integrates from
-  real        x2_start = 0.0;
-
-  // The model_record testbench has no ports for these, so they are read here as plusargs.
-  initial begin
-    real given;
-    if ($value$plusargs("dac_level=%f", given)) dac_level = given;
-    if ($value$plusargs("x1_start=%f", given)) x1_start = given;
-    if ($value$plusargs("x2_start=%f", given)) x2_start = given;
-  end
 
   // RANDOM NUMBERS
   // Each stream starts from its seed through one SplitMix64 step, because xorshift streams from

@@ -32,6 +32,9 @@ module model_record;
   real    ota1_offset = 0.0;
   real    flicker_k = 0.0;
   real    unit_sigma = 0.0;
+  real    dac_level = 1.0;
+  real    x1_start = 0.0;
+  real    x2_start = 0.0;
   real    dither_steps = 0.05;
   longint seed_units = 64'h5EED_0DAC_0000_0003;
   longint seed_comparators = 64'h5EED_C0FF_0000_0005;
@@ -56,6 +59,7 @@ module model_record;
     .gain1(gain1), .gain2(gain2), .settle1(settle1), .offset(offset), .offset_sigma(offset_sigma),
     .ron_p(ron_p), .ron_n(ron_n), .cs(cs), .dither_steps(dither_steps), .noise_rms(noise_rms),
     .ota1_offset(ota1_offset), .flicker_k(flicker_k), .unit_sigma(unit_sigma),
+    .dac_level(dac_level), .x1_start(x1_start), .x2_start(x2_start),
     .seed_units(seed_units), .seed_comparators(seed_comparators),
     .dout(dout), .ready(ready), .x1(x1), .x2(x2), .y(y), .flicker(flicker), .ota1_error(ota1_error)
   );
@@ -109,6 +113,9 @@ module model_record;
     flicker_k = take("flicker_k", flicker_k);
     unit_sigma = take("unit_sigma", unit_sigma);
     dither_steps = take("dither_steps", dither_steps);
+    dac_level = take("dac_level", dac_level);
+    x1_start = take("x1_start", x1_start);
+    x2_start = take("x2_start", x2_start);
     seed_units = take_seed("seed_units", seed_units);
     seed_comparators = take_seed("seed_comparators", seed_comparators);
     if ($value$plusargs("flicker_record=%s", flicker_path)) begin
@@ -127,9 +134,9 @@ module model_record;
     if (dc_clocks > 0) begin
 
       // DC RUN
-      // The first code counted is the one registered a clock after READY, as in the loop bench.
+      // READY rises on the edge that releases the reset, so the next edge registers the code of
+      // the first strobe after it, which is clock 0 of the loop bench.
       u = dc_fs;
-      @(posedge clk);
       for (int index = 0; index < dc_clocks; index++) begin
         @(posedge clk);
         #1;
@@ -139,6 +146,9 @@ module model_record;
         x2_peak = peak(x2_peak, x2);
         y_peak = peak(y_peak, y);
       end
+      // The state trace of the last counted clock prints in the same step, so the run ends half
+      // a clock later to keep that line.
+      @(negedge clk);
       $display("mean_fs = %.9f", code_sum / dc_clocks);
       if (flicker_file != 0) $fclose(flicker_file);
 

@@ -3,7 +3,9 @@
 The real-number model (model/darvox_model.sv) runs the loop one sample a clock in Verilator
 (`make model`). It uses the architecture's names, and its DWA, chopper toggle, sequencer and
 output register are rtl/darvox_logic.sv itself, compiled in. model/model_record.sv drives it with
-a coherent sine and writes one DOUT code a line, or with a DC input and prints the mean code.
+a coherent sine and writes one DOUT code a line, or with a DC input and prints the mean code. The
+mean of a DC run of N clocks covers the codes chosen by the strobes of clocks 0 to N - 1, where
+clock 0 is the first clock that integrates after RSTI falls, as in the loop bench.
 
 ## Equations
 
@@ -60,7 +62,7 @@ their corner they run the block decks through $SIGNOFF_HEADER and $SIGNOFF_NETLI
 | k1 | settle bench (extracted int1): the full DAC step over 0.6 V, with OTA1's finite gain at half the swing taken out |
 | settle1 | settle bench: the error left where a clocked PH2E falls, 77.4 ns after PH2 rises |
 | DAC level | reference deck of tcl/blocks.tcl: the quantiser between the references, each through 50 ohm, span at the quantiser over the sources' span |
-| nominal comparator offsets | quant_offset bench: trip points less their ideal levels, nominal devices |
+| nominal comparator offsets | quant_offset bench: trip points less their ideal levels, nominal devices, x1 and x2 at VCM (in the loop bench, at the loop's own common modes) |
 | comparator offset draws | 10 mV at 3 sigma at the summing node, where 1 FS of y is 150 mV: sigma 0.0222 FS of y |
 | R_P, R_N | sampler bench (extracted int1): each switch at five levels over +-0.85 FS |
 | white noise | noise bench at 85 C: thermal_band_v2 (OTA1 with its PH2 switches and CH1, sampled) plus ktc_band_v2 |
@@ -162,90 +164,123 @@ is the first clock that integrates after RSTI falls, and the code of clock n is 
 by its strobe.
 
 The model starts from the transistors' x1 and x2 at the end of the PH1 of clock 0 (start_x1_fs
-and start_x2_fs of the deck), because the release of RSTI leaves a few mV on both (below).
+and start_x2_fs of the deck), because the release of RSTI leaves a few mV on both, and scales its
+DAC by the DAC level of the reference deck (loop-model-reference-load.md). Both are inputs of the
+model, which model/model_record.sv sets from its plusargs dac_level, x1_start and x2_start.
+
+The deck's mean_fs was the time average of DOUT over 128 clocks from 60 ns after the clock edge
+that shows the code of clock 0. It therefore weighed the code of clock 0 by 0.63 and added the
+code of clock 128 by 0.37, and differed from the mean of clocks 0 to 127 whenever those two codes
+differ (0.0018 FS a code step). At +0.5 FS the transistors' codes of clocks 0 to 127 average
+exactly 0.5, while the deck printed 0.50182 (the table below). The deck now takes mean_fs from
+the codes of its state trace, clocks 0 to 127, the same clocks as the model's DC mean.
+
+The deck also prints x1_cm_mv and x2_cm_mv, the common modes of x1 and x2 against VCM averaged
+over the strobes of clocks 0 to 127, because they move the outer comparators (below).
 
 ### Trace at tt
 
-Transistors: `signoff sim signoff/darvox.toml loop --corner tt --at dc_fs=0.5 -j 1`, and the
-same at -0.5 and 0, extracted int1, run before the start state and the DAC level were added.
-The model side was rerun on their logs with the parameters of the same runs' block folders, the
-DAC level of the reference deck at tt, and the start states given below.
+Transistors: `signoff sim signoff/darvox.toml loop --corner tt --at dc_fs=0.5 -j 1`, and the same
+at -0.5 and 0, with the preamplified quantiser (extracted int1, the other blocks schematic). The
+model takes the DAC level (0.998366) and the start state found by the earlier traces, and the
+comparator offsets of the quant_offset bench at tt (trip points -0.6685, -0.0003 and 0.6695 FS).
 
-With the model as it stood, the first code that differs is at clock 16 at +0.5 and at -0.5 FS.
-Until then the model repeats its period-8 cycle exactly, while the transistors' x1 drifts by
-about +0.0008 FS a clock at +0.5 FS (the mirror image at -0.5 FS) and x2 integrates the drift:
-
-| Clock | Code, transistors / model | x1, transistors / model | x2, transistors / model |
+| Figure | +0.5 FS | -0.5 FS | 0 FS |
 |---|---|---|---|
-| 0 | 2 / 2 | 0.1698 / 0.1659 | 0.0110 / 0.0000 |
-| 8 | 2 / 2 | 0.1764 / 0.1659 | 0.0711 / 0.0025 |
-| 14 | 3 / 3 | -0.1500 / -0.1661 | 0.3160 / 0.1707 |
-| 15 | 2 / 2 | 0.0169 / 0.0000 | 0.1658 / 0.0051 |
-| 16 | 3 / 2 | -0.4796 / 0.1659 | 0.1819 / 0.0051 |
+| first_code_difference_clock | 21 | 92 | 82 |
+| x1 and x2 gap before that clock | 0.0016, 0.0118 | 0.0013, 0.0366 | 0.0048, 0.167 |
+| x1_gap_fs | 0.669 | 0.665 | 0.670 |
+| x2_gap_fs | 0.701 | 0.739 | 0.484 |
+| model_gap_fs | 0.0034 | 0.00005 | 0.00013 |
+| transistors' mean_fs (time average, as the deck stood) | 0.50182 | -0.50005 | -0.00013 |
+| x1_cm_mv, x2_cm_mv | 1.77, 4.28 | 1.77, 4.31 | 1.77, 4.28 |
 
-After clock 16 the transistors wander between cycles, which gives their larger state peaks
-(x1 0.58 and 0.59 FS, x2 0.69 and 0.72 FS at +0.5 and -0.5 FS), while the ideal model stays in
-its cycle at 0.33 FS.
+The clocks before the first differing code, with y from the transistors' states of the clock
+before (transistors / model):
 
-A least-squares fit over the 254 steps of both runs gives int1 as
-x1' = 0.99777 x1 + 0.99615 u - 0.99446 v, with a chopped offset of +-0.0002 FS and no constant
-term, and int2 as x2' = 0.99689 x2 + 0.99321 x1 (rms error 0.0004 and 0.0003 FS). The input
-gain exceeds the DAC gain by 0.17%, and in any cycle whose mean code equals u such a step makes
-x1 drift by 0.0017 u a clock. The settle bench's DAC step (0.9954 of 0.6 V) sits between the two
-gains, and its references carry no DC load. In the macro the quantiser's rppd ladder draws
-about 10 uA from VREFP to VREFN through both 50 ohm reference resistors, so the DAC span is
-about 1 mV short of 0.6 V while the input is not. The model now scales v by the DAC level,
-which tcl/blocks.tcl takes from a short deck of the quantiser between the references, each
-through 50 ohm (0.998366 at tt). The sampling instant is not the cause: the samples sit at the
-PH2E breakpoint, and int2's steps check against x1 to 0.0003 FS.
+| Point, clock | Code | x1 | x2 | y |
+|---|---|---|---|---|
+| +0.5 FS, 19 | 2 / 2 | 0.0210 / 0.0196 | -0.0954 / -0.1062 | 0.3694 / 0.3623 |
+| +0.5 FS, 20 | 2 / 2 | 0.1870 / 0.1860 | -0.0746 / -0.0864 | 0.4658 / 0.4578 |
+| +0.5 FS, 21 | 3 / 2 | -0.3093 / 0.3522 | 0.1117 / 0.0989 | 0.6610 / 0.6528 |
+| -0.5 FS, 90 | 0 / 0 | 0.0876 / 0.0880 | -0.2584 / -0.2222 | -0.8614 / -0.8387 |
+| -0.5 FS, 91 | 1 / 1 | -0.0786 / -0.0786 | -0.1707 / -0.1341 | -0.5587 / -0.5366 |
+| -0.5 FS, 92 | 0 / 1 | 0.4175 / -0.2449 | -0.2492 / -0.2119 | -0.6890 / -0.6669 |
+| 0 FS, 80 | 2 / 2 | -0.3264 / -0.3298 | 0.3193 / 0.1560 | 0.1954 / 0.0946 |
+| 0 FS, 81 | 1 / 1 | 0.0066 / 0.0019 | -0.0055 / -0.1725 | -0.1675 / -0.2693 |
+| 0 FS, 82 | 2 / 1 | -0.3256 / 0.3331 | 0.0005 / -0.1702 | 0.0040 / -0.1015 |
 
-With the DAC level alone, the drift is gone, but x1 stays 0.004 FS and x2 up to 0.065 FS above
-the transistors' through clock 15, and clock 16 still differs. The offset is there from clock 0.
-A shortened copy of the +0.5 FS deck (stopped 33 clocks after the PD release, int1's AIP, AIN, TP
-and TN saved) shows where: x1 is 0.0019 FS at the end of the last reset clock, RSTI falls with
-the rising CLK edge while the Cu bottom plates step from their DAC level to the input, and x1
-is left at +0.0033 FS and x2 at +0.0077 FS at the end of that PH1. In later clocks the same
-kick returns within the PH1. At -0.5 FS the offset has the opposite sign. With the
-model started from these values (mirrored at -0.5 FS, where the deck had not saved them), x1
-agrees within 0.0015 FS and x2 within 0.011 FS until clock 16.
+From the transistors' states, the loop's top comparator trips between y = 0.6539 and 0.6610 FS
+(+0.5 FS run), the bottom one between -0.6645 and -0.6611 FS (-0.5 FS run) and the middle one
+between -0.0086 and +0.0004 FS (0 FS run). The summing node agrees with the states: a fit gives
+142 mV/FS on u and weights of 1.105 and 0.603 on x1 and x2, against 1.100 and 0.600 from the
+capacitors. At the summing node the top comparator therefore trips 1.2 to 2.2 mV nearer zero than in the
+bench, the bottom one 0.6 to 1.1 mV, and the middle one agrees.
 
-What is left at clock 16 is the comparator threshold. From the transistors' own states, y is
-0.618 FS there, and over the 128 clocks their top comparator trips between y = 0.608 and
-0.614 FS and the bottom one between -0.619 and -0.605 FS. The quant_offset bench puts them at
-0.633 and -0.624 FS, and the model trips at those. That bench drives x1 and x2 from VCM through
-300 ohm and reads a static staircase, while in the loop they come from the OTAs with the
-previous clock's decision on the latches. We have not traced this further. The next step is a
-quant_offset run with the loop's source impedances on x1 and x2 and a previous decision of the
-other sign.
+Trial copies of the quant_offset deck, run by hand at tt, separate the causes. A high decision of
+Q2 in the clock before its test leaves its trip point at 0.6695 FS, so the previous decision is
+not the cause. With x1 and x2 10 mV above VCM, the outer trip points move 0.047 FS towards zero
+and the middle one stays. The preamplifiers' pairs share one tail, so the summing node's common
+mode, which follows the OTA outputs, scales the outer thresholds (quantizer-common-mode-trip.md).
+With x1 and x2 at the loop's 1.77 and 4.3 mV the deck gives 0.6565 and -0.6555 FS
+(bench/quant_offset.sp takes them as x1cm and x2cm).
 
-At 0 FS the first code differs at clock 0. The transistors' y there is -0.0012 FS (summing
-node -0.19 mV at 0.154 V/FS), just below the middle threshold, and the model's is 0, so the two
-run the same period-4 cycle in mirror image and the state gaps are a full step. With a start
-state that gives the same y (x1 -0.0011 FS, x2 0, estimated from the summing node because this
-run did not print start_x1_fs), the codes agree until clock 96, and the x1 gap stays within
-0.005 FS until then. The model's x2 drifts by the start offset of x1 each clock and parts from the
-transistors' by 0.14 FS at clock 95.
+The three loop runs were repeated with the model's offsets taken at those common modes (a trial
+of bench/loop.tcl and tcl/blocks.tcl, not kept). The top threshold then sits inside the loop's
+bracket, but the bottom one overshoots it. First_code_difference_clock read 21, 21 and 82 and
+x1_gap_fs 0.669, 0.665 and 0.670. At -0.5 FS the states agree within 0.0004 FS until clock 21,
+where y is -0.661 FS and the transistors keep code 1 while the model, at -0.6555, drops to 0. At
++0.5 FS clock 21 still parts, because the model's y is 0.6528 against the transistors' 0.6610,
+on both sides of either threshold. The model therefore still takes the offsets at VCM.
 
-| Figure (tt, model on the transistor logs) | +0.5 FS | -0.5 FS | 0 FS |
+Two causes are left, and the row stays unmet at all three points:
+
+- The common mode explains the top comparator but only half of the bottom one's shift. The
+  threshold replicas of Q0 and Q2 sit at different common modes in the loop (5.0 and 5.5 mV
+  above VCM in the shortened +0.5 FS deck of quantizer-common-mode-trip.md), which the trial did not reproduce.
+- x2 drifts from the transistors by 0.0006 FS a clock. Fits over the 128 clocks give int1 as
+  x1' = 0.9974 to 0.9979 x1 with a chopped term of 0.0002 to 0.0006 FS, and int2 as
+  x2' = 0.9971 x2 + 0.9931 to 0.9936 x1 - 0.0001 to 0.0003 FS. The model has 0.9988 x1 in int1 (OTA1's
+  bench gain), 0.9947 x1 in int2, and no offsets in the loop bench. The drift brings y 0.008 FS
+  below the transistors' at clock 21 of the +0.5 FS run and 0.02 to 0.1 FS off at -0.5 and 0 FS
+  before their first differing codes.
+
+### With the split-tail preamplifiers
+
+The quantiser's preamplifiers now have one tail a pair (quantizer-comparator-offset.md), and a
+quant_offset run at tt with x1 and x2 10 mV above VCM (`--at x1cm=0.01 --at x2cm=0.01 --samples
+0`) moved the outer trip points by 0.08 and 0.15 mV at the summing node, against 6.7 mV with
+the shared tail. The same three loop runs (`signoff sim signoff/darvox.toml loop --corner tt
+--at dc_fs=P -j 1`, commit 2fd3d6c, mean_fs from the traced codes) read:
+
+| Figure | +0.5 FS | -0.5 FS | 0 FS |
 |---|---|---|---|
-| first_code_difference_clock: as it stood, DAC level, and start state | 16, 16, 16 | 16, 16, 16 | 0, 0, 96 |
-| x1 gap before the first differing code, final model | 0.0015 | 0.0010 | 0.0049 |
-| x2 gap before the first differing code, final model | 0.0069 | 0.0104 | 0.141 |
-| x1_gap_fs over 128 clocks, as it stood and final | 0.749, 0.669 | 0.757, 0.666 | 0.667, 0.670 |
-| x2_gap_fs over 128 clocks, as it stood and final | 0.643, 0.884 | 0.900, 0.830 | 0.657, 0.510 |
-| model_mean_fs, final | 0.500000 | -0.500000 | 0.000000 |
-| transistors' mean_fs | 0.499905 | -0.501882 | 0.001839 |
+| first_code_difference_clock | 69 | 121 | 100 |
+| x1_gap_fs | 0.669 | 0.664 | 0.670 |
+| x2_gap_fs | 0.546 | 0.731 | 0.420 |
+| model_gap_fs | 0.0052 | 0 | 0.00000002 |
+| transistors' mean_fs | 0.500000 | -0.500000 | -0.00000002 |
+| mean x1 gap over clocks 0 to 19 | +0.0008 | +0.0003 | +0.0007 |
+| clock where the x2 gap first exceeds 0.02 FS | 28 | 71 | 28 |
 
-The bench as it now stands ran once, at +0.5 FS: `signoff sim signoff/darvox.toml loop --corner tt
---at dc_fs=0.5 -j 1` (extracted int1). It read dac_level 0.998366, start_x1_fs 0.00331,
-start_x2_fs 0.00772, first_code_difference_clock 16, x1_gap_fs 0.669, x2_gap_fs 0.884 and an
-unchanged model gap of 0.000095 FS. The model's state peaks are now 0.559 FS of x1 and 0.580 FS
-of x2, against the transistors' 0.583 and 0.690 FS. The runs at -0.5 and 0 FS were not repeated.
+The codes now part where x2 has drifted away, 0.1 FS at clock 64 of the +0.5 FS run and 0.22
+FS at clock 97 of the 0 FS run. Before that the transistors' x1 sits 0.0003 to 0.0008 FS above
+the model's on average, which int2 integrates. A least-squares fit over the three runs gives
+x1' = 0.99770 x1 + 0.99634 u - 0.99465 v with a chopped term of 0.00035 FS, and int2 as
+x2' = 0.997 x2 + 0.9931 to 0.9934 x1 - 0.0002 FS. The model's int1 leaks 0.9988 a clock
+(OTA1's bench gain of 58.3 dB at half swing), so the loop's int1 behaves as if OTA1 had about
+52.8 dB, and int2's 0.9947 on x1 is above the fit as well.
+
+The model side was rerun on the logs of these runs with the OTA gains scaled, outside the
+bench. With OTA1's gains scaled by 0.53 (the fitted leak) or OTA2's by 0.8 (the fitted gain
+on x1), the -0.5 FS run agrees over all 128 clocks with x1_gap_fs 0.0019 and 0.0014 FS, but the
++0.5 and 0 FS runs still part at clocks 69 and 100. The model was not changed, because neither
+scale comes from a block bench. What is left is the small offset of x1 and the gains that the
+integrators show in the loop, which the OTA benches do not see. A block bench of int1 and int2
+that holds a state over several clocks with the chopper running is the next step.
 
 Once the codes part, the two loops sit in different cycles, and the gaps over 128 clocks are set
-by the cycles' swings (about one DAC step of x1), not by the model's accuracy. Until the
-thresholds are traced, a limit on them can only catch a model whose states leave the
-transistors' range.
+by the cycles' swings (about one DAC step of x1), not by the model's accuracy.
 
 `signoff sim signoff/darvox.toml loop --corner tt --at dc_fs=0 --schematic -j 1` with the
 chopper and the new weights (schematic int1, before the trace above) read a model gap of
