@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reviewers who
-worked concrete cases through it. Each finding below has a failing case, a fix and the run that
+The plan was checked against the specification before design work started, by working
+concrete cases through it. Each finding below has a failing case, a fix and the run that
 covers it. A second set of cases (S1 to S3) came from a later reading of the plan; nothing in it
 was simulated before it was entered here. The cases D1 to D7 came from a review of the first
 transistor cut, with block runs made to test them. D8 came from the power-down run with the
@@ -187,9 +187,9 @@ integrator, made without simulation; C4 was found while building it.
      - serious
      - The logic runs from its own supply VDDL (cir/logic_supply.spice): a PMOS header opened by
        PD, an NMOS clamp that holds VDDL at VSS in power-down, and 2 pF of MIM capacitance. The
-       logic's reset is PD stretched by 12 to 19 ns, so the flip-flops leave reset after VDDL
-       is back. This change of the architecture was reviewed on its own, with the cases D9 to
-       D12.
+       logic's reset was PD stretched by 12 to 19 ns, so the flip-flops left reset after VDDL
+       was back; a supply-good detector took its place (D9). This change of the architecture
+       was reviewed on its own, with the cases D9 to D12.
      - ``pd`` bench (0.478 uA at fast), ``wakeup`` bench at every corner, and the loop runs.
    * - D9
      - A PD pulse of 6 to 16 ns at ss, 1.08 V, -20 C. The delay capacitor of the reset stretch
@@ -197,30 +197,33 @@ integrator, made without simulation; C4 was found while building it.
        VDDL needs about 2.5 ns to return: the flip-flops could leave reset on a supply that is
        not back.
      - moderate
-     - Not fixed. A PMOS that fills the delay capacitor while PD is high gave the whole stretch
-       to a 6 ns pulse in runs of the block alone (RST fell 12.3 ns after PD at ff, 19.2 ns at
-       ss), but in the macro the loop run at tt stopped on a time step too small at the PD
-       release (0.436 us), so it is not in the schematic until that is traced. The datasheet
-       asks for PD pulses of at least 25 ns, which the review showed to be safe at ss.
-     - Runs of the block alone at ff and ss; the sign-off run of commit cfffa0e.
+     - Fixed. The delay is replaced by a supply-good detector on VDDL, an inverter on VDD whose
+       threshold sits at 0.60 V (ss, -20 C) to 0.99 V (ff, 85 C), so RST falls only once VDDL is
+       back, however short the pulse (doc/notes/logic-supply-good.md). The 25 ns rule of the
+       datasheet is withdrawn.
+     - Rows ``pd_pulse_reset`` and ``pd_pulse_release`` (``pd_pulse`` bench at slow and fast,
+       pulses of 2 to 50 ns, routed cells), and the ``wakeup`` and loop runs.
    * - D10
      - Power-down with a keeper or pull-up on READY at the accelerator. READY, DOUT and the other
        logic outputs are held low only by the off devices of buffers on the clamped VDDL, and
        1 nA lifted READY to 0.34 V at ss. RSTI is low in power-down, where the architecture had
        it high; the analog blocks do not depend on it, since every switch is open.
      - minor
-     - Not fixed: output gates on VDD, qualified by the stretched reset, are the planned fix.
-       Until then the datasheet asks the accelerator to qualify READY and DOUT with PD and to
-       put no keeper or pull-up on them.
-     - doc/datasheet.md, integration notes.
+     - Fixed. READY, DOUT1 and DOUT0 leave the macro through a NAND with RST inverted and an
+       inverter, both on VDD, so RST drives them low in power-down. RSTI and the logic's other
+       outputs stay inside the macro, where every switch is open in power-down.
+     - Row ``pd_outputs`` (``pd`` bench at slow and fast, 1 nA pulled into each output).
    * - D11
      - The flow times the logic at 1.08 V, while VDDL drops by 59 mV at a clock edge at ss. Edges
        from the quantiser code to SEL arrived up to 124 ps later than on an ideal supply, so the
        slack at slow is nearer 0.17 ns than the 0.26 ns of the flow.
      - minor
-     - Not fixed: the slack stays positive. A voltage derate for the header drop, or a wider
-       header, is the fix if the margin shrinks.
-     - ``dwa_flow`` bench, with the drop not counted.
+     - Fixed for setup. The flow's setup uncertainty carries 0.13 ns more for the droop
+       (flow/darvox_logic.sdc), and the setup slack at slow stays positive with it. The droop at
+       ff is about 120 mV, and the hold check at fast does not model it; the clock and data of
+       the 0.033 ns hold path both run on VDDL, and that case was not simulated.
+     - ``dwa_flow`` bench (setup slack at slow and hold slack at fast, both positive), and the
+       droop printed by the ``pd`` and ``pd_pulse`` benches (doc/notes/pd-logic-cells.md).
    * - D12
      - The 2 pF capacitor of VDDL was one 36.5 um cap_cmim, over the 30 um that the kit's Magic
        generator takes.

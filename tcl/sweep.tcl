@@ -43,6 +43,34 @@ if {![regexp -line {^sqndr_db = (\S+)$} [blocks::read_text [file join $run comma
     error "the model bench at slow printed no sqndr_db"
 }
 
+# MEASURED COMPARATOR SPREAD
+# The quant_offset bench with 30 mismatch samples at tt gives the spread of each comparator's
+# offset. The widest of the three sets the sigma of a second set of draws below.
+set offsets_out [file join build sweep offsets]
+set command_offsets [list signoff sim signoff/darvox.toml quant_offset --corner tt --samples 30 -j [exec nproc] --out $offsets_out {*}$flags]
+catch {exec {*}$command_offsets 2>@1} log_offsets
+set samples [glob -nocomplain [file join $root $offsets_out spec quant_offset tt_sample_* run.log]]
+if {[llength $samples] != 30} {
+    puts stderr "the quant_offset bench left [llength $samples] samples, not 30"
+    exit 1
+}
+set spreads {}
+foreach index {0 1 2} {
+    set values {}
+    foreach path $samples {
+        if {![regexp -line "^vos${index}_mv = (\\S+)\$" [blocks::read_text $path] -> value]} {
+            error "$path: no vos${index}_mv"
+        }
+        lappend values $value
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / 30.0}]
+    set square 0.0
+    foreach value $values { set square [expr {$square + ($value - $mean) ** 2}] }
+    lappend spreads [expr {sqrt($square / 29.0)}]
+}
+set measured_sigma_mv [tcl::mathfunc::max {*}$spreads]
+set measured_sigma_fs [expr {$measured_sigma_mv / 150.0}]
+
 # One record for each comparator draw. A point is stable when, in every draw, both integrator
 # states stay within 1.5 FS and the record keeps its tone. SQNDR and THD are the worst of the
 # draws, and the peaks the largest.
@@ -82,10 +110,16 @@ set amplitude_rows {}
 set stable_to ""
 set broken no
 set table [open [file join $work amplitude.txt] w]
+set measured [dict replace $parameters offset_sigma $measured_sigma_fs]
+set worst_measured_sqndr ""
+set worst_measured_thd ""
 foreach amplitude $amplitudes {
     set figures [measure $parameters $amplitude]
-    lappend amplitude_rows [row $figures $amplitude]
+    set spread [measure $measured $amplitude]
+    lappend amplitude_rows "[row $figures $amplitude] [format {%.1f | %.1f |} [dict get $spread sqndr_db] [dict get $spread thd_dbc]]"
     puts $table "$amplitude [dict get $figures sqndr_db] [dict get $figures thd_dbc]"
+    if {$amplitude == -2} { set worst_measured_sqndr [dict get $spread sqndr_db] }
+    if {$amplitude == -3} { set worst_measured_thd [dict get $spread thd_dbc] }
     if {![dict get $figures stable]} { set broken yes }
     if {$amplitude == -2} { set built_sqndr [dict get $figures sqndr_db] }
     if {!$broken} { set stable_to $amplitude }
@@ -147,7 +181,11 @@ puts $channel "draws at their budget (10 mV at 3 sigma) around the nominal offse
 puts $channel "each draw with its own DAC unit draw. SQNDR and THD are the worst of the draws, and the peaks the"
 puts $channel "largest. A point counts as stable when, in every draw, the sampled x1 and x2 stay within 1.5 FS"
 puts $channel "and the tone keeps its level. The draws assume the budget that the comparator offset rows hold"
-puts $channel "the circuit to, which the comparators of the schematic miss (quantizer-comparator-offset.md)."
+puts $channel "the circuit to. The last two columns take five more draws with the same seeds at the measured"
+puts $channel "spread instead: the quant_offset bench at tt with 30 mismatch samples (`[join $command_offsets { }]`)"
+puts $channel "gave sigmas of [join [lmap value $spreads {format %.2f $value}] {, }] mV for Q0, Q1 and Q2, and the draws take the widest,"
+puts $channel "[format %.2f $measured_sigma_mv] mV ([format %.4f $measured_sigma_fs] FS of y). Over those draws the worst SQNDR at -2 dBFS is"
+puts $channel "[format %.1f $worst_measured_sqndr] dB and the worst THD at -3 dBFS is [format %.1f $worst_measured_thd] dBc."
 puts $channel ""
 puts $channel "## Against amplitude"
 puts $channel ""
@@ -155,8 +193,8 @@ puts $channel "Weights as built: a1 = [format %.3f $built_a1], a2 = [format %.3f
 puts $channel "([format %.2f [expr {pow(10.0, $stable_to / 20.0)}]] FS) in this sweep. The model bench itself read [format %.1f $bench_sqndr] dB at -2 dBFS in"
 puts $channel "the same run."
 puts $channel ""
-puts $channel "| Input (dBFS) | Input (FS) | SQNDR, worst draw (dB) | THD, worst draw (dBc) | x1 peak (FS) | x2 peak (FS) | y peak (FS) | Stable |"
-puts $channel "|---|---|---|---|---|---|---|---|"
+puts $channel "| Input (dBFS) | Input (FS) | SQNDR, worst draw (dB) | THD, worst draw (dBc) | x1 peak (FS) | x2 peak (FS) | y peak (FS) | Stable | SQNDR, measured spread (dB) | THD, measured spread (dBc) |"
+puts $channel "|---|---|---|---|---|---|---|---|---|---|"
 foreach line $amplitude_rows { puts $channel $line }
 puts $channel ""
 puts $channel "## Weights at -2 dBFS"

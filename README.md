@@ -17,8 +17,8 @@ block.
                   ^ ^                                     +------------+ 0.201 pF fill
                   | | SEL[2:0], CHOP                                   v
              +----+-+---+   Q[2:0]   +---------------------------------+
-             |  logic   |<-----------+ quantizer: 3 StrongARM + SR,    |
-             | DWA, seq |            | thresholds from an rppd ladder  |
+             |  logic   |<-----------+ quantizer: 3 preamp + StrongARM |
+             | DWA, seq |            | + SR, rppd threshold ladder     |
              +----------+            +---------------------------------+
   bias: constant-gm, start-up, PD gating, VCMI        phases: PD-gated buffers, strobe
 ```
@@ -26,26 +26,21 @@ block.
 ## Results
 
 Figures of the last sign-off run: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-b9165b8, which passed in 2,755 s on 8 cores. The commits after it change documents only.
-int1 is simulated as its extracted layout (Magic, capacitance only) in every bench of both
-configurations; every other block is its schematic with estimated wire loads. The whole-macro
-loop and wake-up decks run the logic as ngspice gates generated from the RTL, and the
-power-down deck runs the routed logic as the kit's standard cells. signoff's table reads "met
-on the schematic" for these rows; int1 in them is its extraction, as the layout key in
-signoff/darvox.toml sets. The sqndr and thd rows come from the loop model, whose parameters the
-model bench takes from block runs at the slow corner, with the noise bench's chopped figures.
+cc4617c, which took 3,425 s on 8 cores. int1 is simulated as its extracted layout (Magic,
+capacitance only) in every bench of both configurations; every other block is its schematic with
+estimated wire loads. The whole-macro loop and wake-up decks run the logic as ngspice gates
+generated from the RTL, and the power-down decks run the routed logic as the kit's standard
+cells. signoff's table reads "met on the schematic" for these rows; int1 in them is its
+extraction, as the layout key in signoff/darvox.toml sets. The sqndr and thd rows come from the
+loop model, whose parameters the model bench takes from block runs at the slow corner, with the
+noise bench's chopped figures.
 
-Since that run the quantiser has a preamplifier with output offset storage in front of each
-latch, and the loop model takes the DAC level under the ladder's load and the transistors' start
-state. A clean-clone CI run of commit 1ab54f2 (empty HOME, 8 cores, about 60 minutes on a
-machine shared with other runs) read the comparator offsets at -10.6, 5.6 and -12.9 mV at 3
-sigma at tt (30 samples, schematic; the middle row is met), 1.156 mW at tt (0.696 mW at slow,
-1.876 mW at fast), 0.675 uA in power-down at fast, 4.62 us of wake-up at slow and 59.7 ns of
-settling, but its model bench stopped on a resistor length given as a parameter, which the area
-estimate cannot read, so sqndr, thd and the x2_cap_as_x1 fault had no figure and that run ended
-SIGNOFF FAIL. Commit bdcb61f gives the lengths as numbers; its model bench, run alone
-(`signoff sim signoff/darvox.toml model --corner slow`), read 90.3 dB of SQNDR and -100.3 dBc of
-THD, and the whole of CI has not been run on it yet. The table below is the run of b9165b8.
+That run ended SIGNOFF FAIL for the macro on one planted fault alone: under x2_cap_as_x1 the
+model bench stopped on its noise estimate before printing SQNDR (doc/notes/model-noise-estimate-overload.md).
+Commit a6bcd8e reports that estimate as not measurable in such a case. The same CI on a clean
+clone of a6bcd8e passed in 3,289 s on 8 cores: SIGNOFF OPEN for the macro with all five planted
+faults caught, SIGNOFF PASS for int1, and every row figure equal to the run of cc4617c, which the
+table below gives.
 
 `signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 78,904
 (125,185 in the first drawing, without the chopper), int1.wiring_fF 3,111 (3,837 before), the
@@ -53,55 +48,59 @@ planted layout fault (one Cu unit on the other side's nets) caught by LVS.
 
 ![int1 as drawn: Cu and Ci1 arrays with the transistor rows beside them](doc/img/int1_layout.png)
 
-`signoff run signoff/darvox.toml`: SIGNOFF OPEN, 26 of 29 spec items met; the three comparator
-offset rows are on the pending list. All five planted faults of the configuration were caught.
+`signoff run signoff/darvox.toml`: 32 of 33 spec items met; model_states is on the pending list.
 Only a last line of `SIGNOFF PASS` is signed off.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
 | settling_extracted (int1.toml) | at most 70 ns | 59.7 ns | slow | extracted int1 | met |
-| function_tt | at most 0.02 FS | 0.0019 FS | tt, -0.5 FS | transistors, extracted int1 | met |
-| function | at most 0.02 FS | 0.0019 FS | fast, -0.5 FS | transistors, extracted int1 | met |
-| agreement | at most 0.02 FS | 0.0019 FS | fast, -0.5 FS | model against transistors | met |
-| power | at most 1.6 mW | 1.067 mW | tt (no row at slow or fast) | transistors, extracted int1 | met |
-| pd_current | at most 1 uA | 0.569 uA | fast | transistors, extracted int1, logic as standard cells | met |
+| function_tt | at most 0.02 FS | 7e-8 FS | tt, +0.5 FS | transistors, extracted int1 | met |
+| function | at most 0.02 FS | 0.0052 FS | fast, -0.5 FS | transistors, extracted int1 | met |
+| agreement | at most 0.02 FS | 0.0052 FS | fast, -0.5 FS | model against transistors | met |
+| power | at most 1.6 mW | 1.149 mW | tt (no row at slow or fast) | transistors, extracted int1 | met |
+| pd_current | at most 1 uA | 0.681 uA | fast | transistors, extracted int1, logic as standard cells | met |
 | wakeup | at most 5 us | 4.62 us | slow (4.46 us at the least) | transistors, extracted int1 | met |
 | settling | at most 70 ns | 59.7 ns | slow | extracted int1 | met |
 | offset | within +-6 mV, 3 sigma | -0.46 mV | fast, 30 samples, chopper running | extracted int1 | met |
 | offset_chopped (project row) | within +-1.5 mV, 3 sigma | -0.46 mV | fast, 30 samples | extracted int1 | met |
 | chop_edges (project row) | 1 edge a clock | 1 | 0 and +-0.5 FS, 128 clocks after READY | transistors, extracted int1 | met |
-| sqndr | at least 88 dB | 90.2 dB | slow, -2 dBFS, worst of 5 comparator offset draws | model | met |
-| thd | at most -90 dBc | -103.2 dBc | slow, -3 dBFS | model | met |
-| thd_stretch | at most -95 dBc | -103.2 dBc | slow | model | met (stretch) |
-| sqndr_stretch | at least 91 dB | 90.2 dB | slow | model | missed (stretch) |
+| sqndr | at least 88 dB | 90.5 dB | slow, -2 dBFS, worst of 5 comparator offset draws | model | met |
+| thd | at most -90 dBc | -103.7 dBc | slow, -3 dBFS | model | met |
+| thd_stretch | at most -95 dBc | -103.7 dBc | slow | model | met (stretch) |
+| sqndr_stretch | at least 91 dB | 90.5 dB | slow | model | missed (stretch) |
 | ota1_stability | at least 60 deg | 63.7 deg | fast, worst chopper state | OTA1 schematic | met |
 | ota1_cm_stability | at least 45 deg | 83.8 deg | slow | OTA1 schematic | met |
 | ota2_stability | at least 60 deg | 80.5 deg | fast | schematic | met |
 | ota2_cm_stability | at least 45 deg | 98.9 deg | fast | schematic | met |
 | startup | at most 1% | 0% | every corner | schematic | met |
 | dwa_bench, dwa_reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL | met |
-| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.179 ns, 0.036 ns | flow | routed logic | met |
+| dwa_slack_slow, dwa_slack_fast | at least 0 ns | 0.121 ns, 0.033 ns | flow, with 0.13 ns of setup margin for the droop of VDDL | routed logic | met |
 | dwa_route | 0 violations | 0 | flow | routed logic | met |
 | quantizer_static | 0 wrong codes | 0 | every corner | schematic | met |
 | sampler_tracking | at most 200 ohm | 67.8 ohm | slow, both inputs | extracted int1 | met |
 | strobe_order, phase_overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, tt | schematic | met |
-| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 30.3, 37.1, -27.2 mV | tt, 30 samples | schematic | missed, pending (out of reach so far) |
+| comparator_offset_low, _mid, _high | within +-10 mV, 3 sigma | 5.8, 8.0, 8.1 mV | tt, 30 samples | schematic | met |
+| pd_pulse_reset (project row) | 0 flip-flops out of reset | 0 | slow and fast, PD pulses of 2 to 50 ns | logic supply and routed cells | met |
+| pd_pulse_release (project row) | VDDL at least 0.5 VDD where the reset ends | 0.740 | slow (0.951 at fast) | logic supply and routed cells | met |
+| pd_outputs (project row) | at most 0.05 V | 3.8 uV | fast, 1 nA into each output | transistors, logic as standard cells | met |
+| model_states (project row) | at most 0.02 FS | 0.670 FS | tt, 0 FS | model against transistors, clock by clock | missed, pending |
 
-The model's draws of the comparator offsets assume the 10 mV budget that the comparator rows
-hold the circuit to; today's comparators miss it, so the sqndr and thd figures hold for a
-quantiser that meets its rows, not for the one drawn here (doc/notes/quantizer-comparator-offset.md).
-The noise bench at slow and 85 C estimates OTA1's thermal noise with its PH2 switches and CH1
-at 4.90e-11 V^2 in band against a budget line of 4.0e-11, and the flicker noise left by the
-chopper at 2.2e-13 V^2 (doc/notes/noise-estimate.md).
+The nominal comparator offsets are 2.1, 0.0 and -2.1 mV at slow and -1.4, 0.0 and 1.5 mV at fast
+(doc/notes/quantizer-comparator-offset.md). The model and the whole macro part after 69 to 121
+clocks at tt; the trace is in doc/notes/loop-model.md. The noise bench at slow and 85 C estimates
+OTA1's thermal noise with its PH2 switches and CH1 at 4.90e-11 V^2 in band against a budget line
+of 4.0e-11, and the flicker noise left by the chopper at 2.2e-13 V^2 (doc/notes/noise-estimate.md).
 
 The planted faults pointer_no_wrap and chop_frozen (logic), summing_plates_held (quantiser),
-boot_cap_unmatched (the INP boot capacitor at 0.25 pF, caught by sampler_tracking) and
-x2_cap_as_x1 (the x2 summing capacitor copied from x1, caught by sqndr) were caught. The
+and boot_cap_unmatched (the INP boot capacitor at 0.25 pF, caught by sampler_tracking) were
+caught in both runs, and x2_cap_as_x1 (the x2 summing capacitor copied from x1, caught by sqndr)
+in the run of a6bcd8e. The
 amplitude sweep of the model (doc/notes/amplitude-sweep.md, `make sweep`) and the crossings of
 the ranges (doc/notes/crossings.md) and the loop at +-0.79 FS with the overload recovery
 (doc/notes/loop-input-range.md) are recorded runs outside CI; each note names the commit and
-views it ran on. A loop run takes about 13 minutes of one core in CI (doc/notes/loop-cpu-time.md),
-against a budget of 5, which stays on the pending list. doc/datasheet.md is the macro's
+views it ran on. A loop run takes 831 s of one core at slow with its block runs, and 15 to 17
+minutes of wall time with eight runs at a time in CI (doc/notes/loop-cpu-time.md), against a
+budget of 5 minutes, which stays on the pending list. doc/datasheet.md is the macro's
 datasheet; block figures, with the runs that made them, are in doc/notes/.
 
 ## Blocks
@@ -114,8 +113,8 @@ datasheet; block figures, with the runs that made them, are in doc/notes/.
 | bias | cir/bias.spice | constant-gm core with rppd, start-up, PD gating, VCMI, core-current probe |
 | phases | cir/phases.spice | PD-gated phase buffers, logic clock and comparator strobe |
 | logic | rtl/darvox_logic.sv | DWA pointer and SEL, chopper toggle, wake-up sequencer, DOUT register |
-| logic supply | cir/logic_supply.spice | PD-controlled header and clamp for the logic's supply VDDL, and the logic's reset stretched past PD |
-| top | cir/darvox.spice | the blocks, the wire estimates and one logic instance on VDDL, whose two views the decks choose: XSPICE gates (cir/logic_gates_view.spice with cir/darvox_logic_gates.spice, generated from the RTL by tcl/logic_gates.tcl with Yosys) or the routed standard cells (cir/logic_cells_view.spice with cir/darvox_logic_cells.spice, written from the flow by tcl/logic_cells.tcl) |
+| logic supply | cir/logic_supply.spice | PD-controlled header and clamp for the logic's supply VDDL, and a supply-good detector on VDDL that holds the logic's reset until VDDL is back |
+| top | cir/darvox.spice | the blocks, the wire estimates and one logic instance on VDDL with output gates on VDD that hold READY and DOUT low in power-down, whose two views the decks choose: XSPICE gates (cir/logic_gates_view.spice with cir/darvox_logic_gates.spice, generated from the RTL by tcl/logic_gates.tcl with Yosys) or the routed standard cells (cir/logic_cells_view.spice with cir/darvox_logic_cells.spice, written from the flow by tcl/logic_cells.tcl) |
 | loop model | model/darvox_model.sv, bench/model.tcl, tcl/blocks.tcl | the loop's equations in real numbers around the logic itself, built with Verilator, with the parameters of block runs at the bench's corner (doc/notes/loop-model.md) |
 
 The macro pins are VDD, VSS, INP, INN, VREFP (0.9 V), VREFN (0.3 V), VCM (0.6 V), CLK, PH1,

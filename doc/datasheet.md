@@ -14,7 +14,7 @@ powers down completely between listening windows and wakes up within 5 us.
                   ^ ^                                     +------------+ 0.201 pF fill
                   | | SEL[2:0], CHOP                                   v
              +----+-+---+   Q[2:0]   +---------------------------------+
-             |  logic   |<-----------+ quantizer: 3 StrongARM + SR,    |
+             |  logic   |<-----------+ quantizer: 3 preamp + StrongARM |
              | DWA, seq |            | thresholds from an rppd ladder  |
              +----------+            +---------------------------------+
   bias: constant-gm, start-up, PD gating, VCMI        phases: PD-gated buffers, strobe
@@ -67,8 +67,8 @@ virtual ground is settled.
 
 | Mode | Condition | Behaviour |
 |---|---|---|
-| power-down | PD high | every bias current is zero, the ladder is open, every switch is open, CLK and the strobe stop inside the macro, the logic's supply is switched off and its reset held, READY and DOUT are not driven (held near VSS) |
-| wake-up | PD falls | the logic's supply returns within 3 ns and its reset ends 12 to 19 ns after PD, the bias starts, both integrators are held in reset while their output common modes settle, and the sequencer counts two synchroniser stages and 26 clocks |
+| power-down | PD high | every bias current is zero, the ladder is open, every switch is open, CLK and the strobe stop inside the macro, the logic's supply is switched off and its reset held, READY and DOUT are driven low from VDD |
+| wake-up | PD falls | the logic's supply returns within 3 ns and its reset ends once a supply-good detector has seen it back, the bias starts, both integrators are held in reset while their output common modes settle, and the sequencer counts two synchroniser stages and 26 clocks |
 | reset | READY low | both integrators' differential outputs and inputs are shorted, the DWA pointer is zero |
 | conversion | READY high | one DOUT code a clock |
 
@@ -85,11 +85,10 @@ holds it in reset and keeps its supply off.
   sampler's tracking error, which the THD figure carries.
 - CLK and the four phases were driven through 50 ohm with 0.2 ns edges. PH1 and PH2 must not
   overlap, and PH1E and PH2E must fall 1 ns before their phases.
-- READY, DOUT and the macro's other logic outputs are not driven in power-down: their buffers
-  sit on the switched logic supply, which is clamped to VSS. Qualify READY and DOUT with PD,
-  and put no keeper or pull-up on them.
-- Keep every PD pulse at least 25 ns long. A shorter pulse can end the logic's reset before its
-  switched supply is back.
+- READY, DOUT1 and DOUT0 are driven low from VDD in power-down, so a keeper or pull-up on the
+  accelerator's side draws no crowbar current. The logic's reset ends only once its switched
+  supply is back, so short PD pulses reset it too (pulses of 2, 5, 10, 20 and 50 ns at slow and
+  fast in the pd_pulse bench).
 - Hold PD high while VDD ramps. After PD falls, wait for READY before using DOUT; the first code
   counted in the benches is the one registered a clock after READY rises.
 - The input is stable to 0.87 FS (-1.2 dBFS) with slow-corner parameters in the model (the
@@ -100,7 +99,7 @@ holds it in reset and keeps its supply off.
 ## Electrical characteristics
 
 Every row of the specification, from the sign-off run (`bash .ci/run` on a clean clone of commit
-b9165b8). "Transistors" are the schematic blocks with junction areas and estimated wire loads
+cc4617c). "Transistors" are the schematic blocks with junction areas and estimated wire loads
 around the extracted first integrator; "extracted" is the first integrator's drawn layout with
 its extracted capacitance; "model" is the loop model with parameters from block runs at the
 slow corner and the noise bench's figures at 85 C. The corners are tt (1.2 V, 27 C), slow (ss,
@@ -108,20 +107,20 @@ slow corner and the noise bench's figures at 85 C. The corners are tt (1.2 V, 27
 
 | Parameter | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| SQNDR at -2 dBFS, 24 kHz, DAC unit sigma 0.5%, DWA, noise at 85 C, worst of 5 comparator offset draws | at least 88 dB | 90.2 dB | slow | model |
-| THD at -3 dBFS | at most -90 dBc | -103.2 dBc | slow | model |
-| SQNDR, stretch | at least 91 dB | 90.2 dB, not met | slow | model |
-| THD, stretch | at most -95 dBc | -103.2 dBc | slow | model |
-| Supply power | at most 1.6 mW | 1.067 mW | tt | transistors |
-| Power-down current | at most 1 uA | 0.569 uA | fast | transistors, extracted int1, logic as standard cells |
+| SQNDR at -2 dBFS, 24 kHz, DAC unit sigma 0.5%, DWA, noise at 85 C, worst of 5 comparator offset draws | at least 88 dB | 90.5 dB | slow | model |
+| THD at -3 dBFS | at most -90 dBc | -103.7 dBc | slow | model |
+| SQNDR, stretch | at least 91 dB | 90.5 dB, not met | slow | model |
+| THD, stretch | at most -95 dBc | -103.7 dBc | slow | model |
+| Supply power | at most 1.6 mW | 1.149 mW | tt | transistors |
+| Power-down current | at most 1 uA | 0.681 uA | fast | transistors, extracted int1, logic as standard cells |
 | Wake-up, PD release to READY with bias and common modes settled | at most 5 us | 4.62 us | slow (4.46 us at the least) | transistors |
 | First integrator settling to 0.1% of a full DAC step | at most 70 ns | 59.7 ns | slow | extracted |
 | First integrator input-referred offset, 3 sigma, untrimmed, chopper running | within +-6 mV | -0.46 mV | fast (worst of three corners) | extracted, 30 samples |
 | The same, project row on the chopper | within +-1.5 mV | -0.46 mV | fast | extracted, 30 samples |
-| Mean output code against DC input of 0, +-0.5 FS, typical | within 0.02 FS | 0.0019 FS | tt, -0.5 FS | transistors |
-| Mean output code against DC input of 0, +-0.5 FS | within 0.02 FS | 0.0019 FS | fast, -0.5 FS | transistors |
-| Model against transistors on the mean output code | within 0.02 FS | 0.0019 FS | fast, -0.5 FS | model and transistors |
-| Comparator offset at the summing node, 3 sigma | within 10 mV | 30.3, 37.1, -27.2 mV, not met | tt | transistors, 30 samples |
+| Mean output code against DC input of 0, +-0.5 FS, typical | within 0.02 FS | 7e-8 FS | tt, +0.5 FS | transistors |
+| Mean output code against DC input of 0, +-0.5 FS | within 0.02 FS | 0.0052 FS | fast, -0.5 FS | transistors |
+| Model against transistors on the mean output code | within 0.02 FS | 0.0052 FS | fast, -0.5 FS | model and transistors |
+| Comparator offset at the summing node, 3 sigma | within 10 mV | 5.8, 8.0, 8.1 mV | tt | transistors, 30 samples |
 | Input switch resistance spread over +-0.85 FS | at most 200 ohm | 67.8 ohm | slow | extracted |
 | OTA1 phase margin, differential (both chopper states) and common mode | at least 60, 45 deg | 63.7, 83.8 deg | fast, slow | transistors |
 | OTA2 phase margin, differential and common mode | at least 60, 45 deg | 80.5, 98.9 deg | fast | transistors |
@@ -129,21 +128,19 @@ slow corner and the noise bench's figures at 85 C. The corners are tt (1.2 V, 27
 | Static quantiser code for fixed u, x1 and x2 | 0 wrong codes | 0 | every corner | transistors |
 | Strobe after the top-plate phase, phase overlap | at least 0.1 ns, 0 ns | 0.254 ns, 0 ns | fast, every corner | transistors |
 | Logic testbench failures and unknown outputs after reset | 0, 0 | 0, 0 | | RTL in Icarus |
-| Logic slack at the slow and fast library corners, 5% derate | at least 0 ns | 0.179, 0.036 ns | flow | routed logic |
+| Logic slack at the slow and fast library corners, 5% derate, 0.13 ns setup margin for the droop of VDDL | at least 0 ns | 0.121, 0.033 ns | flow | routed logic |
 | Logic routing and DRC violations | 0 | 0 | flow | routed logic |
 
-The quantiser now has a preamplifier with output offset storage in front of each latch, which
-came after this run. A clean-clone CI run of commit 1ab54f2 read its comparator offsets at -10.6,
-5.6 and -12.9 mV at 3 sigma at tt (30 samples, schematic) and the supply power at 1.156 mW at tt,
-and the model bench of commit bdcb61f, run alone, read 90.3 dB of SQNDR and -100.3 dBc of THD at
-slow; the whole sign-off has not been run on that design yet (README, Results).
+The SQNDR stretch row is not met. The model's SQNDR and THD rows take five seeded draws of the
+comparator offsets at their 10 mV budget around the nominal offsets of the quantiser's offset
+bench, and the comparators meet that budget. Draws at their measured spread (sigma 2.65 mV) read
+90.6 dB and -104.1 dBc at worst in the amplitude sweep. The model and the whole macro agree on
+the mean code, but their codes part after 69 to 121 clocks at tt (the project row model_states,
+note "Loop model", section "Agreement").
 
-The SQNDR stretch row and the three comparator offset rows are not met. The comparator offsets
-are about three times their budget. The model's SQNDR and THD rows take five seeded draws of
-the comparator offsets at their 10 mV budget around the nominal offsets of the quantiser's
-offset bench, so they hold for comparators that meet their rows, not for the ones drawn
-today; a part at today's 3 sigma offsets read -83.5 dBc of THD at -3 dBFS in the model before
-the chopper (note "Quantizer comparator offset over budget").
+The logic's reset follows its switched supply through PD pulses of 2 to 50 ns, and READY, DOUT1
+and DOUT0 read at most 3.8 uV in power-down with 1 nA pulled into each (project rows
+pd_pulse_reset, pd_pulse_release and pd_outputs, met at slow and fast).
 
 ### Noise
 
@@ -160,25 +157,27 @@ the input in the 24 kHz band, differential:
 | all white noise with kT/C (the model's white source) | 8.4e-11 | 8.0e-11 |
 
 The model adds a white source of 8.41e-11 V^2 and a seeded 1/f source sized by K, which it
-multiplies by the logic's CHOP, and reads -93.2 dBFS of in-band noise against its noiseless run.
+multiplies by the logic's CHOP, and reads -93.4 dBFS of in-band noise against its noiseless run.
 OTA1's thermal noise is 23% over its budget line, which costs about 0.3 dB of SQNDR.
 
 ### Power at each corner
 
 | Corner | Supply power | From |
 |---|---|---|
-| tt | 1.067 mW | transistors, sign-off run of b9165b8 (power row) |
-| slow | 0.638 mW | transistors, the same run's loop runs at slow |
-| fast | 1.748 mW | transistors, the same run's loop runs at fast |
+| tt | 1.149 mW | transistors, sign-off run of cc4617c (power row) |
+| slow | 0.689 mW | transistors, the same run's loop runs at slow |
+| fast | 1.869 mW | transistors, the same run's loop runs at fast |
 
 Typical power is the bound of the specification. The constant-gm bias raises every current by
-about half at the fast corner, which is why that corner reads 1.7 mW.
+about half at the fast corner, which is why that corner reads 1.9 mW.
 
 ### Signal range
 
 The loop model with slow-corner parameters stays stable to -1.2 dBFS (0.87 FS) over five
-comparator offset draws at their budget, and its SQNDR peaks at -2 dBFS. At -2 dBFS the sampled
-x1, x2 and y reach 0.71, 0.85 and 1.37 FS.
+comparator offset draws at their budget, and its SQNDR peaks at -1.8 dBFS. At -2 dBFS the sampled
+x1, x2 and y reach 0.74, 1.03 and 1.51 FS. Five more draws at the comparators' measured spread
+(sigma 2.65 mV, the widest of the three) read 90.6 dB of SQNDR at -2 dBFS and -104.1 dBc of THD
+at -3 dBFS at worst (doc/notes/amplitude-sweep.md).
 
 ![SQNDR and THD against input amplitude](img/sqndr_amplitude.png)
 
@@ -187,16 +186,15 @@ x1, x2 and y reach 0.71, 0.85 and 1.37 FS.
 The spectrum is the model's record of 65536 codes at -2 dBFS at the slow corner with a Hann
 window, from the comparator draw with the lowest SQNDR, and each pixel column shows the largest
 bin that falls in it. The shaped quantisation noise rises at 40 dB a decade above the band. Both
-plots come from `make sweep` on commit 91e6b13 (the model bench at slow with the noise budget,
+plots come from `make sweep` on commit 2fd3d6c (the model bench at slow with the noise budget,
 extracted int1, and the sweep that follows it; doc/notes/amplitude-sweep.md) and `make plots`.
-That model bench read 90.8 dB at -2 dBFS with the noise budget, where the sign-off run's model
-bench, with the noise bench's figures, read 90.2 dB.
+That model bench read 90.9 dB at -2 dBFS with the noise budget.
 
 ### Settling
 
 ![Extracted first integrator settling at slow](img/int1_settling.png)
 
-The settle bench at slow (extracted int1), rerun by `make plots` on commit 91e6b13: every DAC
+The settle bench at slow (extracted int1), rerun by `make plots` on commit cc4617c: every DAC
 unit to one reference from a zero input, so x1 steps by 0.6 V differential. It stays within
 0.1% of the step from 59.7 ns after PH2 rises. At the end of a clocked PH2 (77.4 ns) 97 ppm of
 the step is left, which the model takes.
@@ -208,14 +206,14 @@ the step is left, which the model takes.
 | first integrator | 78,904 | drawn (Magic), with the chopper; 125,185 in the first drawing without it |
 | logic | 19,600 | routed die of the flow, 140 x 140 um |
 | second integrator | 17,014 | estimated |
-| quantiser | 14,774 | estimated |
+| quantiser | 20,061 | estimated |
 | bias | 11,800 | estimated |
 | phases | 483 | estimated |
-| logic supply | 6,308 | estimated |
-| total | 148,883 | drawn int1 plus estimates |
+| logic supply | 4,908 | estimated |
+| total | 152,769 | drawn int1 plus estimates |
 
 An estimate is a block's device area times the ratio of the drawn first integrator to the
 device area of its own schematic, now about 3.3 (5.6 for the first drawing, whose trunks ran
-left of the block). The figures are the model bench's at slow in the sign-off run of b9165b8.
+left of the block). The figures are the model bench's at slow in the sign-off run of cc4617c.
 
 ![First integrator layout](img/int1_layout.png)

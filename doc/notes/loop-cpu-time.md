@@ -124,3 +124,19 @@ them. The row stays on the pending list.
 The whole of CI on a clean clone of commit b9165b8 (`HOME=$(mktemp -d) bash .ci/run`, 8 cores)
 took 2,755 s, against 3,128 s for the CI run of the landing before the chopper; the aim is 30 minutes, so CI is
 still 16 minutes over it.
+
+With the preamplified quantiser and the supply-good reset of the logic, the same run
+(`/usr/bin/time -v signoff sim signoff/darvox.toml loop --corner slow --at dc_fs=0 -j 1`, commit
+74cb601, extracted int1, block runs of the model comparison included) took 831 s of user CPU and
+13.9 minutes of wall time, on a machine shared with other runs, against 805 s before the
+preamplifiers. The row stays on the pending list.
+
+The whole of CI on a clean clone of commit cc4617c (`HOME=$(mktemp -d) bash .ci/run`, 8 cores,
+with a few short runs of ours beside it) took 3,425 s, 57 minutes. The macro's spec rows took
+2,910 s. Its nine loop runs took 877 to 1,029 s each with eight simulations at a time, the three
+wake-up runs 564 to 584 s, the two pd runs 497 and 534 s, and the two pd_pulse runs of the short
+PD pulses, new in this run, 829 and 843 s. CI is 27 minutes over its aim of 30 minutes, and the
+loop runs remain the largest share.
+
+The same CI on a clean clone of commit a6bcd8e, with nothing else running, took 3,289 s, 55
+minutes, with the macro's spec rows at 2,790 s.
