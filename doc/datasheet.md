@@ -186,7 +186,7 @@ at -3 dBFS at worst (doc/notes/amplitude-sweep.md).
 The spectrum is the model's record of 65536 codes at -2 dBFS at the slow corner with a Hann
 window, from the comparator draw with the lowest SQNDR, and each pixel column shows the largest
 bin that falls in it. The shaped quantisation noise rises at 40 dB a decade above the band. Both
-plots come from `make sweep` on commit 2fd3d6c (the model bench at slow with the noise budget,
+plots come from `make sweep` on commit dc99a9a (the model bench at slow with the noise budget,
 extracted int1, and the sweep that follows it; doc/notes/amplitude-sweep.md) and `make plots`.
 That model bench read 90.9 dB at -2 dBFS with the noise budget.
 
@@ -194,7 +194,7 @@ That model bench read 90.9 dB at -2 dBFS with the noise budget.
 
 ![Extracted first integrator settling at slow](img/int1_settling.png)
 
-The settle bench at slow (extracted int1), rerun by `make plots` on commit cc4617c: every DAC
+The settle bench at slow (extracted int1), rerun by `make plots` on commit dc99a9a: every DAC
 unit to one reference from a zero input, so x1 steps by 0.6 V differential. It stays within
 0.1% of the step from 59.7 ns after PH2 rises. At the end of a clocked PH2 (77.4 ns) 97 ppm of
 the step is left, which the model takes.

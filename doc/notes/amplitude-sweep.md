@@ -1,6 +1,6 @@
 # Amplitude sweep of the loop model (generated)
 
-This file is written by tcl/sweep.tcl, here run as `make sweep` on commit 2fd3d6c-dirty. The loop model takes
+This file is written by tcl/sweep.tcl, here run as `make sweep` on commit dc99a9a-dirty. The loop model takes
 its parameters from the model bench at the slow corner (`signoff sim signoff/darvox.toml model --corner slow --at noise_budget=1 -j 1 --out build/sweep/signoff`),
 which derives them from its block runs with the extracted int1 and the other blocks as schematics.
 The noise is the noise budget at 85 C, an estimate, not the noise bench: white

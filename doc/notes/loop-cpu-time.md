@@ -126,10 +126,14 @@ took 2,755 s, against 3,128 s for the CI run of the landing before the chopper; 
 still 16 minutes over it.
 
 With the preamplified quantiser and the supply-good reset of the logic, the same run
-(`/usr/bin/time -v signoff sim signoff/darvox.toml loop --corner slow --at dc_fs=0 -j 1`, commit
-74cb601, extracted int1, block runs of the model comparison included) took 831 s of user CPU and
-13.9 minutes of wall time, on a machine shared with other runs, against 805 s before the
-preamplifiers. The row stays on the pending list.
+(`/usr/bin/time -v signoff sim signoff/darvox.toml loop --corner slow --at dc_fs=0 -j 1`, on an
+earlier commit of this design that did not land, extracted int1, block runs of the model
+comparison included) took 831 s of user CPU and 13.9 minutes of wall time, on a machine shared
+with other runs, against 805 s before the preamplifiers. The same command on commit dc99a9a, with
+`make sweep` and two quant_offset runs beside it on 8 cores, took 1,043 s of user CPU and 17.8
+minutes of wall time. Its design is the one recovered from that earlier commit; the 26% more
+CPU time was not traced to the netlists, the machine's clock or its load. The row stays on the
+pending list.
 
 The whole of CI on a clean clone of commit cc4617c (`HOME=$(mktemp -d) bash .ci/run`, 8 cores,
 with a few short runs of ours beside it) took 3,425 s, 57 minutes. The macro's spec rows took

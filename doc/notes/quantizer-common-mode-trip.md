@@ -29,6 +29,6 @@ The preamplifiers now have one tail a pair, each pair comparing one side of the 
 with its threshold gate (quantizer-comparator-offset.md, attempt 7). A common-mode step of the
 summing node then moves both pairs alike and leaves the difference of the outputs. The same
 trial at tt (`signoff sim signoff/darvox.toml quant_offset --corner tt --samples 0 --at x1cm=0.01
---at x2cm=0.01`, commit 2fd3d6c) moved the outer offsets from -0.114 and +0.267 mV to -0.038 and
+--at x2cm=0.01`, commit dc99a9a) moved the outer offsets from -0.114 and +0.267 mV to -0.038 and
 +0.114 mV, 0.08 and 0.15 mV for 10 mV of common mode, against 6.7 mV before. The model still takes
 the offsets at VCM, which at the loop's common modes of 1.8 and 4.3 mV is now less than 0.001 FS of y off.
