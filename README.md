@@ -26,21 +26,15 @@ block.
 ## Results
 
 Figures of the last sign-off run: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-cc4617c, which took 3,425 s on 8 cores. int1 is simulated as its extracted layout (Magic,
-capacitance only) in every bench of both configurations; every other block is its schematic with
-estimated wire loads. The whole-macro loop and wake-up decks run the logic as ngspice gates
-generated from the RTL, and the power-down decks run the routed logic as the kit's standard
-cells. signoff's table reads "met on the schematic" for these rows; int1 in them is its
-extraction, as the layout key in signoff/darvox.toml sets. The sqndr and thd rows come from the
-loop model, whose parameters the model bench takes from block runs at the slow corner, with the
-noise bench's chopped figures.
-
-That run ended SIGNOFF FAIL for the macro on one planted fault alone: under x2_cap_as_x1 the
-model bench stopped on its noise estimate before printing SQNDR (doc/notes/model-noise-estimate-overload.md).
-Commit a6bcd8e reports that estimate as not measurable in such a case. The same CI on a clean
-clone of a6bcd8e passed in 3,289 s on 8 cores: SIGNOFF OPEN for the macro with all five planted
-faults caught, SIGNOFF PASS for int1, and every row figure equal to the run of cc4617c, which the
-table below gives.
+888e05f, which passed in 4,354 s on 8 cores with nothing else running. int1 is simulated as its
+extracted layout (Magic, capacitance only) in every bench of both configurations; every other
+block is its schematic with estimated wire loads. The whole-macro loop and wake-up decks run
+the logic as ngspice gates generated from the RTL, and the power-down decks run the routed
+logic as the kit's standard cells. signoff's table reads "met on the schematic" for these rows;
+int1 in them is its extraction, as the layout key in signoff/darvox.toml sets. The sqndr and thd
+rows come from the loop model, whose parameters the model bench takes from block runs at the
+slow corner, with the noise bench's chopped figures. That run ended SIGNOFF OPEN for the macro,
+with all five planted faults caught, and SIGNOFF PASS for int1; `make test` passed 34 tests.
 
 `signoff run signoff/int1.toml`: SIGNOFF PASS. DRC 0 errors, LVS match, int1.area_um2 78,904
 (125,185 in the first drawing, without the chopper), int1.wiring_fF 3,111 (3,837 before), the
@@ -93,14 +87,17 @@ of 4.0e-11, and the flicker noise left by the chopper at 2.2e-13 V^2 (doc/notes/
 
 The planted faults pointer_no_wrap and chop_frozen (logic), summing_plates_held (quantiser),
 and boot_cap_unmatched (the INP boot capacitor at 0.25 pF, caught by sampler_tracking) were
-caught in both runs, and x2_cap_as_x1 (the x2 summing capacitor copied from x1, caught by sqndr)
-in the run of a6bcd8e. The
-amplitude sweep of the model (doc/notes/amplitude-sweep.md, `make sweep`) and the crossings of
-the ranges (doc/notes/crossings.md) and the loop at +-0.79 FS with the overload recovery
+caught, and so was x2_cap_as_x1 (the x2 summing capacitor copied from x1, caught by sqndr at
+59.1 dB), which an earlier CI run of this design missed because the model bench stopped on its
+noise estimate (doc/notes/model-noise-estimate-overload.md). The amplitude sweep of the model
+(doc/notes/amplitude-sweep.md, `make sweep`), the crossings of the ranges
+(doc/notes/crossings.md) and the loop at +-0.79 FS with the overload recovery
 (doc/notes/loop-input-range.md) are recorded runs outside CI; each note names the commit and
-views it ran on. A loop run takes 831 s of one core at slow with its block runs, and 15 to 17
-minutes of wall time with eight runs at a time in CI (doc/notes/loop-cpu-time.md), against a
-budget of 5 minutes, which stays on the pending list. doc/datasheet.md is the macro's
+views it ran on. A loop run took 831 and 1,043 s of one core at slow with its block runs in two
+measured runs, and 18 to 20 minutes of wall time with eight runs at a time in CI, against a
+budget of 5 minutes, which stays on the pending list. CI's 73 minutes on 8 cores are 43 over
+its aim of 30, and on a 2-core machine it would pass two hours, an estimate that was not run
+(doc/notes/loop-cpu-time.md). doc/datasheet.md is the macro's
 datasheet; block figures, with the runs that made them, are in doc/notes/.
 
 ## Blocks

@@ -99,7 +99,7 @@ holds it in reset and keeps its supply off.
 ## Electrical characteristics
 
 Every row of the specification, from the sign-off run (`bash .ci/run` on a clean clone of commit
-cc4617c). "Transistors" are the schematic blocks with junction areas and estimated wire loads
+888e05f). "Transistors" are the schematic blocks with junction areas and estimated wire loads
 around the extracted first integrator; "extracted" is the first integrator's drawn layout with
 its extracted capacitance; "model" is the loop model with parameters from block runs at the
 slow corner and the noise bench's figures at 85 C. The corners are tt (1.2 V, 27 C), slow (ss,
@@ -164,7 +164,7 @@ OTA1's thermal noise is 23% over its budget line, which costs about 0.3 dB of SQ
 
 | Corner | Supply power | From |
 |---|---|---|
-| tt | 1.149 mW | transistors, sign-off run of cc4617c (power row) |
+| tt | 1.149 mW | transistors, sign-off run of 888e05f (power row) |
 | slow | 0.689 mW | transistors, the same run's loop runs at slow |
 | fast | 1.869 mW | transistors, the same run's loop runs at fast |
 
@@ -214,6 +214,6 @@ the step is left, which the model takes.
 
 An estimate is a block's device area times the ratio of the drawn first integrator to the
 device area of its own schematic, now about 3.3 (5.6 for the first drawing, whose trunks ran
-left of the block). The figures are the model bench's at slow in the sign-off run of cc4617c.
+left of the block). The figures are the model bench's at slow in the sign-off run of 888e05f.
 
 ![First integrator layout](img/int1_layout.png)

@@ -26,6 +26,6 @@ The pd_pulse bench (bench/pd_pulse.sp) runs the logic supply and the routed logi
 | 20 ns | 3.10 ns | 1.02 V | 2.30 ns | 1.26 V | 0 V, 0 V |
 | 50 ns | 3.10 ns | 1.02 V | 2.32 ns | 1.26 V | 0 V, 0 V |
 
-These come from `signoff sim signoff/darvox.toml pd_pulse --corner slow` and `--corner fast` (schematic of the logic supply, routed cells without their wiring, cell netlist renewed for the droop margin of the flow). Both read flops_not_reset = 0, and the same commands on commit 0ecaa53 read the same table. The rows pd_pulse_reset (no flip-flop out of reset) and pd_pulse_release (VDDL at least half of VDD where RST falls) hold them at slow and fast, where the release fraction read 0.740 and 0.951. Each run took about 17 minutes of one core. At slow the 2 ns pulse leaves VDDL at 0.73 V, above the threshold, so the reset ends with PD, and the flip-flops were reset on that supply.
+These come from `signoff sim signoff/darvox.toml pd_pulse --corner slow` and `--corner fast` (schematic of the logic supply, routed cells without their wiring, cell netlist renewed for the droop margin of the flow). Both read flops_not_reset = 0, and the same benches in the CI run of a clean clone of commit 888e05f, with the preamplified quantiser, read the same table. The rows pd_pulse_reset (no flip-flop out of reset) and pd_pulse_release (VDDL at least half of VDD where RST falls) hold them at slow and fast, where the release fraction read 0.740 and 0.951. Each run took about 17 minutes of one core. At slow the 2 ns pulse leaves VDDL at 0.73 V, above the threshold, so the reset ends with PD, and the flip-flops were reset on that supply.
 
 With the reset stretched by the delay, as before, the same bench at slow released the reset 0.48 ns after a 5 ns pulse with VDDL at 0.42 V. That run still read 0 flip-flops out of reset for the 2 and 5 ns pulses before it stopped (doc/notes/pd-pulse-timestep.md), so the count alone does not catch the old fault at these pulses, and the bench also prints VDDL at the release.

@@ -135,12 +135,16 @@ minutes of wall time. Its design is the one recovered from that earlier commit; 
 CPU time was not traced to the netlists, the machine's clock or its load. The row stays on the
 pending list.
 
-The whole of CI on a clean clone of commit cc4617c (`HOME=$(mktemp -d) bash .ci/run`, 8 cores,
-with a few short runs of ours beside it) took 3,425 s, 57 minutes. The macro's spec rows took
-2,910 s. Its nine loop runs took 877 to 1,029 s each with eight simulations at a time, the three
-wake-up runs 564 to 584 s, the two pd runs 497 and 534 s, and the two pd_pulse runs of the short
-PD pulses, new in this run, 829 and 843 s. CI is 27 minutes over its aim of 30 minutes, and the
-loop runs remain the largest share.
+Two CI runs on clean clones of earlier commits of this design, which did not land, took 3,425 s
+(with a few short runs beside it) and 3,289 s (alone) on 8 cores, with the macro's spec rows at
+2,910 and 2,790 s.
 
-The same CI on a clean clone of commit a6bcd8e, with nothing else running, took 3,289 s, 55
-minutes, with the macro's spec rows at 2,790 s.
+The whole of CI on a clean clone of commit 888e05f (`HOME=$(mktemp -d) bash .ci/run`, 8 cores,
+nothing else running) took 4,354 s, 73 minutes: the macro's spec rows 3,669 s, its planted
+faults 310 s. From the times of each run folder's files, its nine loop runs took 1,063 to 1,175 s
+each with eight simulations at a time, the three wake-up runs 636 to 685 s, the two pd runs 576
+and 598 s, and the two pd_pulse runs 1,086 and 1,098 s, about a quarter longer each than in the
+earlier runs, like the loop run measured above. CI is 43 minutes over its aim of 30 minutes,
+and the loop runs remain the largest share. A 2-core machine runs two simulations at a time
+instead of eight, so by this count (an estimate; CI was not run on 2 cores) its spec rows would
+take about four times as long, well past CI's two hours.

@@ -251,7 +251,8 @@ The quantiser's preamplifiers now have one tail a pair (quantizer-comparator-off
 quant_offset run at tt with x1 and x2 10 mV above VCM (`--at x1cm=0.01 --at x2cm=0.01 --samples
 0`) moved the outer trip points by 0.08 and 0.15 mV at the summing node, against 6.7 mV with
 the shared tail. The same three loop runs (`signoff sim signoff/darvox.toml loop --corner tt
---at dc_fs=P -j 1`, commit 2fd3d6c, mean_fs from the traced codes) read:
+--at dc_fs=P -j 1`, as run by CI on a clean clone of commit 888e05f, mean_fs from the traced
+codes; the last two rows are computed from the states.txt that each run writes) read:
 
 | Figure | +0.5 FS | -0.5 FS | 0 FS |
 |---|---|---|---|
@@ -265,7 +266,9 @@ the shared tail. The same three loop runs (`signoff sim signoff/darvox.toml loop
 
 The codes now part where x2 has drifted away, 0.1 FS at clock 64 of the +0.5 FS run and 0.22
 FS at clock 97 of the 0 FS run. Before that the transistors' x1 sits 0.0003 to 0.0008 FS above
-the model's on average, which int2 integrates. A least-squares fit over the three runs gives
+the model's on average, which int2 integrates. The fits and the reruns with scaled gains below
+were made on the logs of the same three runs on an earlier commit of this design that did not
+land, whose printed figures equal those in the table. A least-squares fit over the three runs gives
 x1' = 0.99770 x1 + 0.99634 u - 0.99465 v with a chopped term of 0.00035 FS, and int2 as
 x2' = 0.997 x2 + 0.9931 to 0.9934 x1 - 0.0002 FS. The model's int1 leaks 0.9988 a clock
 (OTA1's bench gain of 58.3 dB at half swing), so the loop's int1 behaves as if OTA1 had about

@@ -75,10 +75,11 @@ The pd bench pulls 1 nA into each output from a supply of its own (a resistor of
 | `signoff sim signoff/darvox.toml pd --corner fast`, detector and output gates | 0.590 | 0.553 | 0.037 | 3.8 uV |
 | `signoff sim signoff/darvox.toml pd --corner slow`, the same | 0.0064 | 0.0060 | 0.0004 | 0.9 uV |
 | `signoff sim signoff/darvox.toml wakeup --corner slow`, the same | wake-up 4.616 us | | | |
-| `signoff sim signoff/darvox.toml pd --corner fast`, with the preamplified quantiser (commit 0ecaa53) | 0.705 | 0.670 | 0.035 | 3.8 uV |
-| `signoff sim signoff/darvox.toml pd --corner slow`, the same | 0.0068 | 0.0066 | 0.0002 | 0.9 uV |
+| pd at fast with the split-tail preamplified quantiser, CI run of commit 888e05f | 0.681 | 0.646 | 0.035 | 3.8 uV |
+| pd at slow, the same run | 0.0068 | 0.0066 | 0.0002 | 0.9 uV |
 
-The output gates and the detector add 21 nA at fast and 85 C, and the pd_current row stays met. The preamplifiers of the quantiser add about 0.1 uA more. The rows pd_outputs (0.05 V at slow and fast) and pd_current hold these runs. READY rose at 4.894 us in both pd runs, as before.
+The output gates and the detector add 21 nA at fast and 85 C, and the pd_current row stays met. The preamplifiers of the quantiser add about 0.09 uA more (a run of an earlier commit of the preamplified
+quantiser, which did not land, read 0.705 uA at fast). The rows pd_outputs (0.05 V at slow and fast) and pd_current hold these runs. READY rose at 4.894 us in both pd runs, as before.
 
 The VREFN current in power-down rose from 3 nA to 35 nA. Its path was not traced; it is within the 0.3 uA line of the budget for switches and drivers.
 
