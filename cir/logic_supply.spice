@@ -8,7 +8,7 @@ XCD VDDL VSS cap_cmim w=36.5u l=36.5u ; 2 pF keeps the logic supply within about
 * SUPPLY-GOOD DETECTOR
 * LOW is high while VDDL is under the inverter's threshold (0.60 V at ss and -20 C, 0.99 V at
 * ff and 85 C), so RST falls only once VDDL is back, however short the PD pulse.
-XMPD LOW VDDL VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPD LOW VDDL VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong against the long XMND, which puts the threshold at half VDD or above
 XMND LOW VDDL VSS VSS sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; weak, to set the threshold high
 
 * RESET
